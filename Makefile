@@ -1,0 +1,34 @@
+# ortdss build
+
+PYTHON ?= python3
+BUILD := build
+
+.PHONY: all decoder envelope test record signoff clean
+
+all: decoder envelope
+
+# decoder synthesis to sg13g2_stdcell
+decoder: $(BUILD)/decoder/decoder.sp
+
+$(BUILD)/decoder/decoder.sp: rtl/decoder.sv scripts/synth_decoder.tcl scripts/decoder_spice.py
+	@mkdir -p $(BUILD)/decoder
+	TMPDIR=/tmp yosys -q -c scripts/synth_decoder.tcl
+	$(PYTHON) scripts/decoder_spice.py $(BUILD)/decoder/decoder.v $@
+
+# 16-QAM OFDM envelope records
+envelope: $(BUILD)/envelope/record_2us.inc
+
+$(BUILD)/envelope/record_2us.inc: scripts/envelope.py scripts/record_schedule.py scripts/record_measure.py
+	$(PYTHON) scripts/envelope.py --out $(BUILD)/envelope
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+record: all
+	signoff sim signoff/ortdss.toml record --corner tt
+
+signoff: all
+	signoff run signoff/ortdss.toml
+
+clean:
+	rm -rf $(BUILD) spec

@@ -1,0 +1,318 @@
+# Record measurement tests
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import record_measure as rm
+import record_schedule as schedule
+from synthetic import LEVELS, Output, crossing, hold_points, record, staircase, write
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+DELAY = 10.0
+
+# Band values of the base staircase from 400 ns, one every 150 ns
+BASE = [0.60, 0.75, 0.85, 0.97, 0.85, 0.75, 0.60, 0.75, 0.85, 0.97, 0.75, 0.60]
+BASE_LEVELS = [0, 1, 2, 3, 2, 1, 0, 1, 2, 3, 1, 0]
+
+
+def base_output(ramps=None, dips=None, skip=()):
+    """Output that follows the holds and the base staircase DELAY after each edge."""
+    ramps = ramps or {}
+    dips = dips or {}
+    output = Output(0)
+    for band in range(1, 4):
+        output.move(band * 100.0 + DELAY, band)
+    for index, level in enumerate(BASE_LEVELS):
+        edge = 400.0 + 150.0 * index
+        if edge in skip:
+            continue
+        output.move(edge + DELAY, level, ramp=ramps.get(edge, 5.0), dip=dips.get(edge, 0.0))
+    return output
+
+
+def base_env(extra=()):
+    points = hold_points() + staircase(BASE) + [(2500.0, 0.60)]
+    if extra:
+        points = [p for p in points if not extra[0][0] <= p[0] <= extra[-1][0]] + list(extra)
+        points.sort()
+    return points
+
+
+def figures(columns):
+    return rm.measure(columns, log=lambda text: print("  " + text))
+
+
+# Clean staircase
+
+def test_clean_staircase_figures():
+    print("clean staircase with one slow step and one deep dip")
+    columns = record(base_env(), base_output(ramps={1600.0: 15.0}, dips={850.0: 0.150, 1750.0: 0.090}))
+    result = figures(columns)
+    assert result["sequence_errors"] == 0
+    assert result["required_steps"] == 11
+    assert result["optional_steps"] == 1
+
+    # Step at 1600 ns: 0.805 V is crossed at 1601.1 ns, the output is within 50 mV of 2.4 V at 1623.125 ns
+    assert result["settle_ns"] == pytest.approx(22.025, abs=0.02)
+    assert result["dip_mv"] == pytest.approx(150.0, abs=0.5)
+    assert result["efficiency_pct"] == pytest.approx(90.0, abs=1e-6)
+    assert result["forward_bias_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", ["big first", "big last"])
+def test_worst_is_picked_in_both_orders(order):
+    first, last = (700.0, 1600.0) if order == "big first" else (1600.0, 700.0)
+    ramps = {first: 15.0, last: 10.0}
+    dips = {850.0: 0.150, 1750.0: 0.090} if order == "big first" else {850.0: 0.090, 1750.0: 0.150}
+    result = figures(record(base_env(), base_output(ramps=ramps, dips=dips)))
+    assert result["settle_ns"] == pytest.approx(22.025, abs=0.02)
+    assert result["dip_mv"] == pytest.approx(150.0, abs=0.5)
+
+
+def test_unsettled_step_reads_until_the_next_crossing():
+    output = base_output()
+    output.points = [p for p in output.points if p[0] < 1600.0]
+    output.points += [(1610.0, 2.0), (1615.0, 2.32), (1760.0, 2.32), (1765.0, 3.2)]
+    for index, level in enumerate(BASE_LEVELS[10:], start=10):
+        edge = 400.0 + 150.0 * index + DELAY
+        output.points += [(edge, output.points[-1][1]), (edge + 5.0, LEVELS[level])]
+    result = figures(record(base_env(), output))
+
+    # Crossings at 1601.1 ns and 1750.917 ns
+    assert result["settle_ns"] == pytest.approx(149.817, abs=0.01)
+    assert result["sequence_errors"] == 1
+
+
+def test_missed_step_counts_once():
+    # The output skips the 0 to 1 step at 1450 ns and jumps to level 2 after the 1600 ns edge
+    columns = record(base_env(), base_output(skip=(1450.0,)))
+    result = figures(columns)
+    assert result["sequence_errors"] == 1
+
+
+def test_spurious_step_counts_as_two_extra():
+    output = Output(0)
+    reference = base_output()
+    output.points = [p for p in reference.points if p[0] < 2200.0]
+    output.points += [(2200.0, 1.7), (2203.0, 2.0), (2250.0, 2.0), (2253.0, 1.7)]
+    result = figures(record(base_env(), output))
+    assert result["sequence_errors"] == 2
+
+
+# Excursions
+
+def excursion_env(length):
+    plateau = length - 1.5
+    return base_env([(2200.0, 0.60), (2202.0, 0.76), (2202.0 + plateau, 0.76), (2204.0 + plateau, 0.60)])
+
+
+def test_excursion_crossing_times():
+    up = crossing(2200.0, 0.60, 2202.0, 0.76, schedule.TRIP_UP_V[0])
+    down = crossing(2227.5, 0.76, 2229.5, 0.60, schedule.TRIP_DOWN_V[0])
+    assert down - up == pytest.approx(27.0)
+
+
+@pytest.mark.parametrize("follows", [True, False], ids=["output follows", "output stays"])
+def test_27_ns_excursion_is_no_step(follows):
+    output = base_output()
+    if follows:
+        output.move(2212.0, 1, ramp=3.0)
+        output.move(2238.0, 0, ramp=3.0)
+    result = figures(record(excursion_env(27.0), output))
+    assert result["required_steps"] == 11
+    assert result["sequence_errors"] == 0
+
+
+@pytest.mark.parametrize("follows, errors", [(True, 0), (False, 2)], ids=["output follows", "output stays"])
+def test_33_ns_excursion_is_two_steps(follows, errors):
+    output = base_output()
+    if follows:
+        output.move(2212.0, 1, ramp=3.0)
+        output.move(2244.0, 0, ramp=3.0)
+    result = figures(record(excursion_env(33.0), output))
+    assert result["required_steps"] == 13
+    assert result["sequence_errors"] == errors
+
+
+# Reversal inside one cluster
+
+def reversal_env():
+    return base_env([(2200.0, 0.60), (2220.0, 0.86), (2230.0, 0.75), (2400.0, 0.75), (2402.0, 0.60)])
+
+
+@pytest.mark.parametrize("path, errors", [
+    ([(2215.0, 1)], 0),
+    ([(2215.0, 1), (2225.0, 2), (2245.0, 1)], 0),
+    ([(2215.0, 2)], 1),
+], ids=["direct to 1", "through middle level 2", "stuck at 2"])
+def test_reversal_needs_net_step(path, errors):
+    expected = rm.expected_steps(*zip(*[(t * 1e-9, v) for t, v in reversal_env()]), start=80e-9)
+    steps = [s for s in expected.required if s.time > 2100e-9]
+    assert [(round(s.time * 1e9, 2), s.level) for s in steps] == [(2225.91, 1), (2400.73, 0)]
+
+    output = base_output()
+    for start, level in path:
+        output.move(start, level, ramp=3.0)
+    output.move(2410.0, 0, ramp=3.0)
+    result = figures(record(reversal_env(), output))
+    assert result["required_steps"] == 13
+    assert result["sequence_errors"] == errors
+
+
+# Grazing peak
+
+def tangent_env():
+    return base_env([(1200.0, 0.75), (1220.0, 0.806), (1240.0, 0.75)])
+
+
+@pytest.mark.parametrize("follows", [True, False], ids=["output follows", "output stays"])
+def test_1_mv_tangent_peak_is_optional(follows):
+    output = Output(0)
+    output.points = [p for p in base_output().points if p[0] < 1200.0]
+    output.level = 1
+    if follows:
+        output.move(1226.0, 2, ramp=3.0)
+        output.move(1240.0, 1, ramp=3.0)
+    for index, level in enumerate(BASE_LEVELS[6:], start=6):
+        output.move(400.0 + 150.0 * index + DELAY, level)
+    result = figures(record(tangent_env(), output))
+    assert result["required_steps"] == 11
+    assert result["optional_steps"] == 3
+    assert result["sequence_errors"] == 0
+
+
+# Slow crossing
+
+def test_half_mv_per_ns_crossing_is_timed_from_the_trip():
+    env = base_env([(1300.0, 0.75), (1302.0, 0.60), (1408.0, 0.60), (1410.0, 0.68), (1510.0, 0.73),
+                    (1512.0, 0.75)])
+    output = base_output(skip=(1450.0,))
+    points = [p for p in output.points if p[0] < 1450.0]
+    output = Output(0)
+    output.points = points
+    output.level = 0
+    entered = output.move(1470.0, 1, ramp=10.0)
+    for index, level in enumerate(BASE_LEVELS[8:], start=8):
+        output.move(400.0 + 150.0 * index + DELAY, level)
+
+    # The 0.705 V up-trip is reached at 1460 ns; the down-trip would give 1440 ns
+    assert entered == pytest.approx(1478.333, abs=1e-3)
+    result = figures(record(env, output))
+    assert result["sequence_errors"] == 0
+    assert result["settle_ns"] == pytest.approx(18.333, abs=0.02)
+
+
+# Energy
+
+def test_energy_integral_on_a_resistor():
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate(([0.0, 3e-6], rng.uniform(0, 3e-6, 5000))))
+
+    # A ramp in volts across 25 ohm: the trapezoid must be exact on the linear power of a linear current
+    current = 0.1 + 2e4 * time
+    power = current * 2.5
+    start, end = 0.5e-6, 2.5e-6
+    exact = 2.5 * (0.1 * (end - start) + 1e4 * (end ** 2 - start ** 2))
+    assert rm.integrate(time, power, start, end) == pytest.approx(exact, rel=1e-9)
+
+    # Energy outside the window must not count
+    source = power / 0.9 + np.where(time < 0.45e-6, 5.0, 0.0)
+    assert rm.efficiency(time, power, source, start, end) == pytest.approx(90.0, rel=1e-9)
+
+    with pytest.raises(rm.RecordError):
+        rm.integrate(time, power, 0.5e-6, 4e-6)
+    with pytest.raises(rm.RecordError):
+        rm.efficiency(time, power, -source, start, end)
+
+
+# Forward bias
+
+@pytest.mark.parametrize("order", ["well 3 small", "well 3 large"])
+def test_forward_bias_worst_in_both_orders(order):
+    columns = record(base_env(), base_output())
+    small, large = (0.120, 0.200) if order == "well 3 small" else (0.200, 0.120)
+    near = np.abs(columns["time"] - 1000e-9) < 0.5e-9
+    columns["vmax3"] = np.where(near, columns["out"] - small, columns["vmax3"])
+    near = np.abs(columns["time"] - 2000e-9) < 0.5e-9
+    columns["vmax2"] = np.where(near, columns["vr2"] - large, columns["vmax2"])
+    expected = max(small, large) * 1e3
+    assert rm.forward_bias(columns) * 1e3 == pytest.approx(expected, abs=1e-6)
+
+
+def test_reverse_bias_reads_negative():
+    columns = record(base_env(), base_output())
+    for n in range(1, 5):
+        columns[f"vmax{n}"] = columns[f"vmax{n}"] + 0.1
+    assert rm.forward_bias(columns) * 1e3 == pytest.approx(-100.0, abs=1e-6)
+
+
+# Bad records
+
+def test_too_few_required_steps_fails():
+    env = hold_points() + staircase([0.60, 0.75, 0.60]) + [(2500.0, 0.60)]
+    output = Output(0)
+    for band in range(1, 4):
+        output.move(band * 100.0 + DELAY, band)
+    for index, level in enumerate([0, 1, 0]):
+        output.move(400.0 + 150.0 * index + DELAY, level)
+    with pytest.raises(rm.RecordError, match="fewer than 8"):
+        figures(record(env, output))
+
+
+def test_stuck_output_fails():
+    with pytest.raises(rm.RecordError, match="rising order"):
+        figures(record(base_env(), Output(0)))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.dat", "not found"),
+    ("record_garbled.dat", "not a number"),
+    ("record_missing_column.dat", "header lacks"),
+    ("record_ragged.dat", "fields"),
+    ("record_nan.dat", "NaN"),
+    ("record_header_only.dat", "too short"),
+])
+def test_bad_file_fails(name, message):
+    with pytest.raises(rm.RecordError, match=message):
+        rm.read_record(CASES / name)
+
+
+def test_short_record_fails():
+    columns = rm.read_record(CASES / "record_short.dat")
+    with pytest.raises(rm.RecordError, match="before the window end"):
+        figures(columns)
+
+
+# Command line
+
+def run(folder):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "scripts/record_measure.py"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def test_command_prints_every_figure(tmp_path):
+    write(tmp_path / "record.dat", record(base_env(), base_output()))
+    result = run(tmp_path)
+    print(result.stderr)
+    assert result.returncode == 0
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["sequence_errors", "settle_ns", "dip_mv", "efficiency_pct", "required_steps",
+                     "optional_steps", "forward_bias_mv"]
+    assert "sequence_errors = 0" in result.stdout
+
+
+def test_command_fails_without_record(tmp_path):
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "not found" in result.stderr
+    assert run(None).returncode != 0
