@@ -1,0 +1,172 @@
+* ortdss power stage step testbench
+
+.include $ROOT/circuits/power_stage.sp
+
+* Rails behind the converter output impedance
+VSRC1 VR1_SRC 0 {vrail1}
+RSRC1 VR1_SRC VR1 20m
+CR1 VR1 VR1_ESR 10u
+RESR1 VR1_ESR 0 10m
+VSRC2 VR2_SRC 0 {vrail2}
+RSRC2 VR2_SRC VR2 20m
+CR2 VR2 VR2_ESR 10u
+RESR2 VR2_ESR 0 10m
+VSRC3 VR3_SRC 0 {vrail3}
+RSRC3 VR3_SRC VR3 20m
+CR3 VR3 VR3_ESR 10u
+RESR3 VR3_ESR 0 10m
+VSRC4 VR4_SRC 0 {vrail4}
+RSRC4 VR4_SRC VR4 20m
+CR4 VR4 VR4_ESR 10u
+RESR4 VR4_ESR 0 10m
+
+* Control supply
+VDD VDD 0 {vdd}
+
+* PA drain load
+RLOAD OUT 0 25
+CLOAD OUT 0 500p
+
+* Decoder codes
+* Steps: up 3 to 2 at 100 ns and 2 to 1 at 200 ns, down again at 300 and 400 ns, to VR4 at 500 ns,
+* band 0 to 3 and back at 600 and 700 ns, a 50 ns staircase from 800 ns, and jumps whose one-hot
+* code passes the middle levels 2.5 ns apart from 1150 ns (two levels) and 1350 ns (three levels).
+VSEL1 SEL1_SRC 0 pwl(0n 0 200n 0 200.05n {vdd} 300n {vdd} 300.05n 0 600n 0 600.05n {vdd} 700n {vdd} 700.05n 0 900n 0 900.05n {vdd} 950n {vdd} 950.05n 0 1355n 0 1355.05n {vdd} 1450n {vdd} 1450.05n 0)
+VSEL2 SEL2_SRC 0 pwl(0n 0 100n 0 100.05n {vdd} 200n {vdd} 200.05n 0 300n 0 300.05n {vdd} 400n {vdd} 400.05n 0 850n 0 850.05n {vdd} 900n {vdd} 900.05n 0 950n 0 950.05n {vdd} 1000n {vdd} 1000.05n 0 1152.5n 0 1152.55n {vdd} 1250n {vdd} 1250.05n 0 1352.5n 0 1352.55n {vdd} 1355n {vdd} 1355.05n 0 1450n 0 1450.05n {vdd} 1452.5n {vdd} 1452.55n 0)
+VSEL3 SEL3_SRC 0 pwl(0n {vdd} 100n {vdd} 100.05n 0 400n 0 400.05n {vdd} 500n {vdd} 500.05n 0 800n 0 800.05n {vdd} 850n {vdd} 850.05n 0 1000n 0 1000.05n {vdd} 1050n {vdd} 1050.05n 0 1150n 0 1150.05n {vdd} 1152.5n {vdd} 1152.55n 0 1250n 0 1250.05n {vdd} 1252.5n {vdd} 1252.55n 0 1350n 0 1350.05n {vdd} 1352.5n {vdd} 1352.55n 0 1452.5n 0 1452.55n {vdd} 1455n {vdd} 1455.05n 0)
+VSEL4 SEL4_SRC 0 pwl(0n 0 500n 0 500.05n {vdd} 600n {vdd} 600.05n 0 700n 0 700.05n {vdd} 800n {vdd} 800.05n 0 1050n 0 1050.05n {vdd} 1150n {vdd} 1150.05n 0 1252.5n 0 1252.55n {vdd} 1350n {vdd} 1350.05n 0 1455n 0 1455.05n {vdd})
+VABOVE2 ABOVE2_SRC 0 pwl(0n 0 200n 0 200.05n {vdd} 300n {vdd} 300.05n 0 600n 0 600.05n {vdd} 700n {vdd} 700.05n 0 900n 0 900.05n {vdd} 950n {vdd} 950.05n 0 1355n 0 1355.05n {vdd} 1450n {vdd} 1450.05n 0)
+VABOVE3 ABOVE3_SRC 0 pwl(0n 0 100n 0 100.05n {vdd} 400n {vdd} 400.05n 0 600n 0 600.05n {vdd} 700n {vdd} 700.05n 0 850n 0 850.05n {vdd} 1000n {vdd} 1000.05n 0 1152.5n 0 1152.55n {vdd} 1250n {vdd} 1250.05n 0 1352.5n 0 1352.55n {vdd} 1452.5n {vdd} 1452.55n 0)
+VABOVE4 ABOVE4_SRC 0 pwl(0n {vdd} 500n {vdd} 500.05n 0 600n 0 600.05n {vdd} 700n {vdd} 700.05n 0 800n 0 800.05n {vdd} 1050n {vdd} 1050.05n 0 1150n 0 1150.05n {vdd} 1252.5n {vdd} 1252.55n 0 1350n 0 1350.05n {vdd} 1455n {vdd} 1455.05n 0)
+
+* Give the codes standard-cell edges
+XBSEL1 SEL1 SEL1_SRC VDD 0 sg13g2_buf_2
+XBSEL2 SEL2 SEL2_SRC VDD 0 sg13g2_buf_2
+XBSEL3 SEL3 SEL3_SRC VDD 0 sg13g2_buf_2
+XBSEL4 SEL4 SEL4_SRC VDD 0 sg13g2_buf_2
+XBABOVE2 ABOVE2 ABOVE2_SRC VDD 0 sg13g2_buf_2
+XBABOVE3 ABOVE3 ABOVE3_SRC VDD 0 sg13g2_buf_2
+XBABOVE4 ABOVE4 ABOVE4_SRC VDD 0 sg13g2_buf_2
+
+XPOWER SEL1 SEL2 SEL3 SEL4 ABOVE2 ABOVE3 ABOVE4 VR1 VR2 VR3 VR4 OUT VDD 0 power_stage
+
+.save v(OUT) v(VR1) v(VR2) v(VR3) v(VR4)
+.save v(xpower.vmax1) v(xpower.vmax2) v(xpower.vmax3) v(xpower.vmax4)
+.save v(xpower.gate1) v(xpower.gate2) v(xpower.gate3) v(xpower.gate4)
+.save v(xpower.rail1) v(xpower.rail2) v(xpower.rail3) v(xpower.rail4)
+.save v(xpower.out1) v(xpower.out2) v(xpower.out3) v(xpower.out4)
+.save @n.xpower.xsw1.xm1.nsg13_hv_pmos[ids] @n.xpower.xsw2.xm1.nsg13_hv_pmos[ids]
+.save @n.xpower.xsw3.xm1.nsg13_hv_pmos[ids] @n.xpower.xsw4.xm1.nsg13_hv_pmos[ids]
+
+.control
+set num_threads=1
+tran 0.1n 1550n
+
+* Sign the switch currents, positive from the rail into OUT
+* PSP reports ids in its own source-to-drain sense, which follows the higher terminal,
+* so the direction is taken from the terminal voltages.
+let isw1 = @n.xpower.xsw1.xm1.nsg13_hv_pmos[ids] * (2 * (v(xpower.rail1) ge v(xpower.out1)) - 1)
+let isw2 = @n.xpower.xsw2.xm1.nsg13_hv_pmos[ids] * (2 * (v(xpower.rail2) ge v(xpower.out2)) - 1)
+let isw3 = @n.xpower.xsw3.xm1.nsg13_hv_pmos[ids] * (2 * (v(xpower.rail3) ge v(xpower.out3)) - 1)
+let isw4 = @n.xpower.xsw4.xm1.nsg13_hv_pmos[ids] * (2 * (v(xpower.rail4) ge v(xpower.out4)) - 1)
+let isupply = isw1 + isw2 + isw3 + isw4
+let starved = isupply lt (0.9 * v(OUT) / 25)
+let idle = (abs(isw1) lt 1m) * (abs(isw2) lt 1m) * (abs(isw3) lt 1m) * (abs(isw4) lt 1m)
+
+* Measure the drop of each rail once settled
+meas tran out_vr3 find v(OUT) at=95n
+meas tran pin_vr3 find v(VR3) at=95n
+meas tran out_vr2 find v(OUT) at=195n
+meas tran pin_vr2 find v(VR2) at=195n
+meas tran out_vr1 find v(OUT) at=295n
+meas tran pin_vr1 find v(VR1) at=295n
+meas tran out_vr4 find v(OUT) at=595n
+meas tran pin_vr4 find v(VR4) at=595n
+let drop1 = (pin_vr1 - out_vr1) * 1000
+let drop2 = (pin_vr2 - out_vr2) * 1000
+let drop3 = (pin_vr3 - out_vr3) * 1000
+let drop4 = (pin_vr4 - out_vr4) * 1000
+echo "drop_vr1_mv = $&drop1"
+echo "drop_vr2_mv = $&drop2"
+echo "drop_vr3_mv = $&drop3"
+echo "drop_vr4_mv = $&drop4"
+echo "drop_mv = $&drop1"
+echo "drop_mv = $&drop2"
+echo "drop_mv = $&drop3"
+echo "drop_mv = $&drop4"
+
+* Measure dip and handover gap of every up-step
+foreach ts 100 200 600 800 850 900 1150 1350
+  let tbefore = ($ts - 0.1) * 1e-9
+  let tfrom = $ts * 1e-9
+  let tto = ($ts + 25) * 1e-9
+  meas tran vbefore find v(OUT) at=$&tbefore
+  meas tran vlow min v(OUT) from=$&tfrom to=$&tto
+  meas tran tstarved integ starved from=$&tfrom to=$&tto
+  meas tran tidle integ idle from=$&tfrom to=$&tto
+  let dip = (vbefore - vlow) * 1000
+  let gap = tstarved * 1e9
+  let dead = tidle * 1e9
+  echo "up-step at $ts ns"
+  echo "dip_mv = $&dip"
+  echo "handover_gap_ns = $&gap"
+  echo "dead_time_ns = $&dead"
+end
+
+* Measure dead time of every down-step
+foreach ts 300 400 500 700 950 1000 1050 1250 1450
+  let tfrom = $ts * 1e-9
+  let tto = ($ts + 25) * 1e-9
+  meas tran tidle integ idle from=$&tfrom to=$&tto
+  let dead = tidle * 1e9
+  echo "down-step at $ts ns"
+  echo "dead_time_ns = $&dead"
+end
+
+* Take reverse current of each switch while its gate is off
+let off1 = v(xpower.gate1) gt (v(xpower.vmax1) - 0.4)
+let off2 = v(xpower.gate2) gt (v(xpower.vmax2) - 0.4)
+let off3 = v(xpower.gate3) gt (v(xpower.vmax3) - 0.4)
+let off4 = v(xpower.gate4) gt (v(xpower.vmax4) - 0.4)
+let rev1 = vecmax(-isw1 * off1) * 1000
+let rev2 = vecmax(-isw2 * off2) * 1000
+let rev3 = vecmax(-isw3 * off3) * 1000
+let rev4 = vecmax(-isw4 * off4) * 1000
+echo "reverse_current_sw1_ma = $&rev1"
+echo "reverse_current_sw2_ma = $&rev2"
+echo "reverse_current_sw3_ma = $&rev3"
+echo "reverse_current_sw4_ma = $&rev4"
+echo "reverse_current_ma = $&rev1"
+echo "reverse_current_ma = $&rev2"
+echo "reverse_current_ma = $&rev3"
+echo "reverse_current_ma = $&rev4"
+
+* Take the worst forward bias of each well junction after start-up
+let settled = time gt 5n
+let fbout1 = vecmax((v(xpower.out1) - v(xpower.vmax1)) * settled) * 1000
+let fbrail1 = vecmax((v(xpower.rail1) - v(xpower.vmax1)) * settled) * 1000
+let fbout2 = vecmax((v(xpower.out2) - v(xpower.vmax2)) * settled) * 1000
+let fbrail2 = vecmax((v(xpower.rail2) - v(xpower.vmax2)) * settled) * 1000
+let fbout3 = vecmax((v(xpower.out3) - v(xpower.vmax3)) * settled) * 1000
+let fbrail3 = vecmax((v(xpower.rail3) - v(xpower.vmax3)) * settled) * 1000
+let fbout4 = vecmax((v(xpower.out4) - v(xpower.vmax4)) * settled) * 1000
+let fbrail4 = vecmax((v(xpower.rail4) - v(xpower.vmax4)) * settled) * 1000
+let fb1 = (fbout1 gt fbrail1) * fbout1 + (fbout1 le fbrail1) * fbrail1
+let fb2 = (fbout2 gt fbrail2) * fbout2 + (fbout2 le fbrail2) * fbrail2
+let fb3 = (fbout3 gt fbrail3) * fbout3 + (fbout3 le fbrail3) * fbrail3
+let fb4 = (fbout4 gt fbrail4) * fbout4 + (fbout4 le fbrail4) * fbrail4
+echo "forward_bias_sw1_out_mv = $&fbout1"
+echo "forward_bias_sw1_rail_mv = $&fbrail1"
+echo "forward_bias_sw2_out_mv = $&fbout2"
+echo "forward_bias_sw2_rail_mv = $&fbrail2"
+echo "forward_bias_sw3_out_mv = $&fbout3"
+echo "forward_bias_sw3_rail_mv = $&fbrail3"
+echo "forward_bias_sw4_out_mv = $&fbout4"
+echo "forward_bias_sw4_rail_mv = $&fbrail4"
+echo "forward_bias_mv = $&fb1"
+echo "forward_bias_mv = $&fb2"
+echo "forward_bias_mv = $&fb3"
+echo "forward_bias_mv = $&fb4"
+.endc
+
+.end
