@@ -3,9 +3,12 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all decoder envelope test record signoff clean
+.PHONY: all setup decoder envelope test record signoff clean
 
 all: decoder envelope
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # decoder synthesis to sg13g2_stdcell
 decoder: $(BUILD)/decoder/decoder.sp

@@ -18,6 +18,10 @@ Venv ENV_SRC 0 PWL(0 0.60 250n 0.60 252n 0.75 500n 0.75 502n 0.85 750n 0.85 752n
 .control
 set num_threads=1
 save v(out) v(vr1) v(vr2) v(vr3) v(vr4)
+* Find the operating point as a power-on, because Newton finds none for the whole circuit
+* from its reset state. Every supply ramps over 1 us with RST_N low, and 2 us more settle the
+* 10 uF rail capacitors.
+optran 1 0 0 1n 3u 1u
 tran 0.5n 1u
 
 * rail pin minus output, end of each hold

@@ -31,8 +31,3 @@ Cload OUT 0 500p
 
 * stage
 Xdut VDD 0 VR1 VR2 VR3 VR4 OUT ENV VREF IBIAS RST_N ortdss
-
-* Start the wells and off gates at their rails. Newton fails on the whole circuit from all
-* zeros, although each half converges alone.
-.nodeset v(xdut.xpower.vmax1)={vrail1} v(xdut.xpower.vmax2)={vrail2} v(xdut.xpower.vmax3)={vrail3} v(xdut.xpower.vmax4)={vrail4}
-.nodeset v(xdut.xpower.gate1)={vrail1} v(xdut.xpower.gate2)={vrail2} v(xdut.xpower.gate3)={vrail3} v(xdut.xpower.gate4)={vrail4}

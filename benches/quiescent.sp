@@ -18,6 +18,10 @@ Venv ENV_SRC 0 PWL(0 0.60 200n 0.60 202n 0.75 400n 0.75 402n 0.85 600n 0.85 602n
 .control
 set num_threads=1
 save v(vdd) i(vamdd) v(vref) i(vamref) v(ibias)
+* Find the operating point as a power-on, because Newton finds none for the whole circuit
+* from its reset state. Every supply ramps over 1 us with RST_N low, and 2 us more settle the
+* 10 uF rail capacitors.
+optran 1 0 0 1n 3u 1u
 tran 0.5n 800n
 
 * control power: VDD, VREF and IBIAS, late in each hold

@@ -20,6 +20,10 @@ set num_threads=1
 save v(env_src) v(out) v(vr1) v(vr2) v(vr3) v(vr4) v(vdd) v(vref) v(ibias)
 + i(vam1) i(vam2) i(vam3) i(vam4) i(vamdd) i(vamref)
 + v(xdut.xpower.vmax1) v(xdut.xpower.vmax2) v(xdut.xpower.vmax3) v(xdut.xpower.vmax4)
+* Find the operating point as a power-on, because Newton finds none for the whole circuit
+* from its reset state. Every supply ramps over 1 us with RST_N low, and 2 us more settle the
+* 10 uF rail capacitors.
+optran 1 0 0 1n 3u 1u
 tran 0.2n 2.5u
 
 * waveforms for the record measurement

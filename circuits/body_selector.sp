@@ -1,9 +1,10 @@
 * N-well selector
 
-.subckt body_selector VR VRLOW OUT VMAX GATE SEL ABOVE VSS
+.subckt body_selector VR VRLOW OUT VMAX GATE SEL ABOVE ABOVEB ABOVEC VSS
 * Hold the well while the ties are idle
-* Sized for leakage and well charge only
-XMA VMAX OUT VR VMAX sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* Ma is 400 um so that it holds the well at its rail against the subthreshold
+* current of Me while OUT is low and both logic ties are released.
+XMA VMAX OUT VR VMAX sg13_hv_pmos w=400u l=0.4u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
 XMB VMAX VR OUT VMAX sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * Detect the switch gate at the top of its rise
@@ -61,15 +62,28 @@ XMPM TIEC RAILOND VMAX VMAX sg13_hv_pmos w=250u l=0.4u ng=25 as=49p ad=49p ps=26
 * Carries the driver's turn-off current (about 90 mA peak) from the rail
 XMC VMAX TIEC VR VMAX sg13_hv_pmos w=3000u l=0.4u ng=300 as=573p ad=570p ps=3135u pd=3114u
 
+* Take the rise of ABOVE from the fast side of its shifter
+* The complementary output falls through the shifter's pull-down about 2 ns ahead
+* of the current-limited rise of ABOVE at a 1.7 V well. It only feeds the branch
+* that a just-released switch uses.
+XMNF2 ABOVEF ABOVEB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPF2 ABOVEF ABOVEB VMAX VMAX sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Hold ABOVEF low from the core domain
+* The shifter's complementary output is held only by its weak latch PMOS, and Newton's
+* gmin steps pulled it low and turned the output tie on in reset. The core-side
+* inverse of ABOVE overrides the 2 um pull-up, which also makes the fall of ABOVEF fast.
+XMNF3 ABOVEF ABOVEC VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
 * Enable the output tie
 * On while above after a single step out of this rail or once ABOVEL1 has risen,
 * and while just arrived from above
-XMNQ1 OUTONB ABOVE NQ1 VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNQ1 OUTONB ABOVEF NQ1 VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNQ2 NQ1 SELD VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNQ3 NQ1 ABOVEL1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNQ4 OUTONB SEL NQ2 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNQ5 NQ2 ABOVED VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPQ1 PQ ABOVE VMAX VMAX sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMPQ1 PQ ABOVEF VMAX VMAX sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XMPQ2 PQ1 SELD VMAX VMAX sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XMPQ3 PQ ABOVEL1 PQ1 VMAX sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XMPQ4 OUTONB SEL PQ VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -1,6 +1,6 @@
 * Level shifter, 1.2 V to VMAX
 
-.subckt level_shifter IN OUT OUTB VMAX VDD VSS
+.subckt level_shifter IN OUT OUTB INB VMAX VDD VSS
 * Invert the input in the core domain
 XMNI INB IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPI INB IN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,4 +1,4 @@
-# Switch sizing
+# Sizing for SG13G2
 
 Each rail switch is one sg13_hv_pmos device (L = 0.40 um, 10 um fingers) in its own n-well. The well is held at the higher of the rail and OUT by the body selector, and the driver swings the gate between ground and that well.
 
@@ -7,6 +7,16 @@ Each rail switch is one sg13_hv_pmos device (L = 0.40 um, 10 um fingers) in its 
 The published design, "Four-Level Dynamic Supply Switching Modulator Using Two Single-Inductor Dual-Output DC-DC Converters for LTE Power Amplifier" (section II), uses PMOS switches for the high rails and NMOS switches for the low rails, each with a bulk bias circuit that picks the higher (PMOS) or lower (NMOS) of the two switch terminals. Its PMOS switches are 20,000 um wide with 0.3 um gates and its NMOS switches are 10,000 um wide with 0.35 um gates, in 0.18 um CMOS.
 
 SG13G2 has no isolated p-well in this design's device set, so an NMOS switch would have its bulk on the substrate at 0 V. With its source at a 1.7 to 2.4 V rail and the gate driven from at most 3.3 V, such a device has under 1 V of gate drive and a large body effect, so it would need several times the width of a PMOS switch. All four switches are therefore PMOS, and each n-well gets its own selector.
+
+## Comparators on sg13_lv behind level shifters
+
+The published design runs its comparators from the same 0.18 um process as its switches. Here the comparators, the bias, the rail monitor and the decoder run from VDD (1.08 to 1.32 V) on sg13_lv devices, which match far better per unit area than the 3.3 V devices and give the decoder the standard cells at their own supply. The input pair of each comparator is 16 um by 1 um (about 1.4 mV sigma for the pair), with 20 uA in its tail. The pair must stay saturated for ENV up to 1.05 V at 1.08 V and -40 C, which a plain diode load cannot give, so the loads are level-shifted (see the comparator headroom note).
+
+Every signal that reaches a switch therefore crosses from 1.2 V to the well domain of its switch (0 to VMAXn). Seven level shifters do this, a cross-coupled sg13_hv PMOS latch on VMAXn with sg13_hv NMOS pull-downs driven from 1.2 V and one sg13_lv inverter for the complement. Switch 1 needs one (its select), and switches 2 to 4 need two each (select and above). The level shifters draw no static current, and their pull-ups are current-limited so that 1.08 V of NMOS drive wins at ss_cold.
+
+## Body selection
+
+Each n-well is held by a cross-coupled pair (Ma from the rail, Mb from OUT) at the higher of its rail and OUT, and state-driven ties close the dead band of one hv threshold that the pair leaves when OUT is near the rail. The rail tie Mc holds the well at the rail while the switch conducts, and the output tie Md holds it at OUT while OUT belongs above the rail. The driver swings between ground and the well, so an off switch stays off when OUT sits above its rail. Switch 1 has no rail above it, so it has no output tie.
 
 ## On-resistance
 

@@ -1,0 +1,32 @@
+# Operating point of the power stage
+
+A failed operating point falls back to a transient start, and that leaves the level shifter latches and the well ties in an arbitrary state. The power stage should therefore converge by Newton from its reset state (every SEL and ABOVE low) and from each selected rail. The whole-circuit benches still start the wells and off gates at their rails with a .nodeset (benches/fixture.inc).
+
+## Test
+
+Each case is a DC operating point of the power stage alone with the step testbench's rails, load and standard-cell buffers, the codes held at one level, at tt. The columns name the power-path state, and each cell says how ngspice reached the solution.
+
+| Case | First cut | Output tie from ABOVEF, Ma 400 um, Me 4000 um | Output tie from ABOVEF, Ma 400 um, Me 2000 um | Kept: as before, ABOVEF held from the core side |
+|---|---|---|---|---|
+| Reset | dynamic gmin | no solution (transient start fails too) | dynamic gmin | transient start |
+| VR1 selected | not run | dynamic gmin | dynamic gmin | dynamic gmin |
+| VR3 selected (step testbench start) | transient start | dynamic gmin | transient start | transient start |
+| VR4 selected | not run | transient start | transient start | dynamic gmin |
+
+The whole-circuit record deck starts in reset, with the .nodeset of the fixture. Its operating point at tt was taken alone (no transient) for each power-path state, with the rail monitor of the first landing.
+
+| Power path | Record operating point |
+|---|---|
+| First cut | dynamic gmin |
+| ABOVEF inverter alone | no solution |
+| ABOVEF, Ma 400 um, switch 1 pull-up on the rail | no solution |
+| Ma 400 um and switch 1 pull-up on the rail, no ABOVEF | dynamic gmin |
+| Kept: ABOVEF held from the core side, Ma 400 um, switch 1 pull-up on the rail | dynamic gmin |
+
+The ABOVEF inverter reads the shifter's OUTB, which only the weak latch PMOS (5 um by 0.8 um) holds at VMAX. Newton's gmin steps pulled that node low, so ABOVEF rose and the output tie joined the well to OUT at 0 V in reset. An 8 um NMOS on ABOVEF, gated by the shifter's core-side inverse of ABOVE (a new INB port of level_shifter), now holds ABOVEF low whenever ABOVE is low. This is the only change that was made for the operating point, and it restored the record's reset case.
+
+Note that the rail monitor committed after the first landing (its hysteresis loop bounded) makes the record's operating point fail with the first-cut power path as well, so the record at tt does not start with the current rail monitor whatever the power path.
+
+## Remaining
+
+Convergence moves between the cases with small changes to the well logic. The wells are powered by their own ties, and those ties are enabled by logic on the same wells, which gives Newton several loops with more than one solution. With the kept power path the power stage alone still falls back to a transient start in reset and with VR3 selected (the step testbench start), while the whole-circuit record converges by Newton from reset.
