@@ -21,8 +21,8 @@ test or run that covers it. A row whose covering run is not yet in CI says so.
      - blocker
      - The whole handover gap, both gate edges included, is budgeted at 1.5 ns at ss. Final driver
        edges take at most 1 ns, and the dead time is 0.2 to 0.8 ns at every corner.
-     - Step bench (``benches/step.sp``: ``dip_mv``, ``handover_gap_ns``) and row ``bbm_dip`` of the
-       record bench.
+     - Step bench (``benches/step.sp``), rows ``step_handover_gap`` and ``step_dead_time``, and row
+       ``bbm_dip`` of the record bench.
    * - 2
      - Ascending power-up at tt with ENV in band 1. VR2 ramps below OUT at 2.0 V, a weak keeper pulls
        VMAX2 and gate 2 toward VR2, and switch 2 carries several mA from OUT into VR2.
@@ -38,15 +38,15 @@ test or run that covers it. A row whose covering run is not yet in CI says so.
      - major
      - A strong output tie Md on above[n] (about 80 mA at 1 V/ns) and a rail tie Mc released inside
        the dead time. Forward bias is held to 0.3 V on every junction.
-     - Step bench (band 0 to 3 jump, 50 ns staircase: ``reverse_current_ma``,
-       ``forward_bias_mv``), and ``forward_bias_mv`` of the record and power-up benches.
+     - Step bench (band 0 to 3 jump, 50 ns staircase), rows ``step_reverse_current`` and
+       ``step_forward_bias``, and rows ``record_forward_bias`` and ``powerup_forward_bias``.
    * - 4
      - An envelope peak 0.35 to 2 mV past the 0.905 V up-trip. A corner whose trip sits 1.5 mV higher
        never trips, and a 0.5 mV/ns crossing cannot settle in 30 ns from the trip level.
      - major
      - A crossing that passes the trip level by less than 15 mV is optional. Comparator delay is
        specified on a 0.5 mV/ns ramp at ss_cold.
-     - Record measurement tests (tangent peak, slow crossing in ``tests/``), comparator
+     - Record measurement tests (``tests/test_record_measure.py``: tangent peak, slow crossing), comparator
        common-mode bench (``benches/comparator_cm.sp``) for the delay, record bench at every corner.
    * - 5
      - An excursion above the 0.805 V up-trip that returns 27 ns later. The expected sequence has no
@@ -54,7 +54,8 @@ test or run that covers it. A row whose covering run is not yet in CI says so.
      - major
      - Crossings within 30 ns form a cluster with one required net step. Steps are matched within
        30 ns, and the 10 ns dwell only detects steps.
-     - Record measurement tests with 27 ns and 33 ns excursions and a reversal.
+     - Record measurement tests (``tests/test_record_measure.py``) with 27 ns and 33 ns
+       excursions and a reversal.
    * - 6
      - About 20 whole-circuit transients of 4 to 8 CPU-minutes and 10 power-up runs come to about 190
        CPU-minutes before layout and logic, far past the 30-minute CI aim.
@@ -74,24 +75,94 @@ test or run that covers it. A row whose covering run is not yet in CI says so.
        the pair has about 60 mV of VDS and leaves saturation.
      - major
      - The input range is 0.55 to 1.05 V with the pair saturated at 1.08 V and -40 C.
-     - Comparator common-mode bench at ss_cold. The crossings outside CI are not yet run.
+     - Comparator common-mode bench (``benches/comparator_cm.sp``), rows
+       ``comparator_pair_margin_070`` and ``comparator_pair_margin_090`` at every corner. The
+       crossings outside CI are not yet run.
    * - 9
      - Ammeters at the rail sources count the 10 uF capacitors recovering after the band holds
        (82 nJ against about 290 nJ), so efficiency reads 75 to 80%.
      - minor
      - Each rail ammeter sits between the capacitor branch and the pin.
-     - Bench fixture (``benches/fixture.inc``), energy-integral test in ``tests/``, record bench at
-       tt.
+     - Bench fixture (``benches/fixture.inc``), energy-integral test in
+       ``tests/test_record_measure.py``, record bench at tt.
    * - 10
      - ENV rises at 40 mV/ns through 0.70 and 0.80 V, 2.5 ns apart. A cancelled middle level leaves
        OUT falling freely for 3.7 ns, a 430 mV dip.
      - minor (the record's slopes keep crossings 14 ns apart)
      - Turn-on delays restart from each decoder edge, and the handover gap is held on two- and
        three-level jumps.
-     - Step bench, select codes 2.5 ns apart across two and three thresholds. The ss_cold and
-       ff_hot runs are not yet in CI.
+     - Step bench (select codes 2.5 ns apart across two and three thresholds), run at every
+       corner by ``signoff run``, rows ``step_handover_gap`` and ``step_dead_time``.
 
 The reviewers found these sound: ss_hot as the worst drop corner, VR1 at +3% (3.296 V) within the
 3.3 V rating of every hv device, the drop, quiescent, ladder loading and kickback budgets, the
 threshold-error budget against the kit's mismatch data, efficiency near 94 to 95% at tt, RST_N
 assertion, and the wrong but safe level that a bubble code or a stuck comparator gives.
+
+Changes after the review
+------------------------
+
+The power path was changed after the review to close the forward-bias and backward-current cases
+of findings 3 and 10. These changes alter the body selection of the plan, so they were given the
+same review: a reviewer with no part in them read the requirements, the plan and the list below, and
+worked cases by hand from the kit's model cards without simulation.
+
+- Each body selector of switches 2 to 4 has a third tie Me from OUT to its well, gated by the next
+  rail down, which carries the well past its rail on jumps.
+- The rail tie Mc is on whenever ABOVEn is low, including reset, and it is always on in switch 1.
+- The output-tie enable takes the falling edge of its level shifter's complement through a local
+  inverter, held low from the 1.2 V side while ABOVEn is low. Ma is 400 um wide.
+- Driver 1's final pull-up sits on the VR1 rail bus in its own n-well, which relies on OUT never
+  rising above VR1.
+
+The review of these changes found the faults below. None is fixed yet, and each stays open on the
+sign-off pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Proposed fix
+     - Covered by
+   * - 11
+     - Power-up with the rails in descending order at tt, pg low. VR2 is at 2.4 V while VR3 is
+       still at 0 V, so Me2 (gate on VR3) sees 2.4 V of gate drive. Me2 in series with Mc2 drives
+       OUT to about 2.0 V with about 80 mA from VR2. Me4 fights Mc4 (tied to VR4 at 0 V), leaves
+       VMAX4 near 1.5 V and forward biases switch 4 by about 0.5 V. The mirror case occurs on the
+       ascending power-down.
+     - blocker
+     - Drive the gate of Me from ABOVEn (low through a 1.2 V-driven NMOS while ABOVEn is high, at
+       VMAXn otherwise), so Me is off whenever pg or RST_N is low.
+     - Power-up bench, second run, at tt and ss_cold (row ``powerup_off_current``). The bench
+       does not yet reach this point.
+   * - 12
+     - RST_N asserted in band 3 at tt, OUT near 3.13 V. Mc3 pulls VMAX3 toward 2.0 V against Me3,
+       so VMAX3 sits near 2.16 V, and switch 3 conducts about 80 mA backward with its output
+       junction about 0.97 V forward biased (switch 4 about 0.26 A). The band 3 power-down run
+       gives about 19 mA through switch 3.
+     - blocker
+     - Enable Mc only while switch n conducts or turns off, as the plan had it, or stack it with a
+       device gated by OUT.
+     - Power-up bench, third run, and an RST_N assertion in band 3 at tt, ff_hot and ss_cold.
+   * - 13
+     - Me conducts only once OUT exceeds the next rail down by a threshold. At ss_cold that leaves
+       a window of 0.31, 0.41 and 0.7 V above VR2, VR3 and VR4 where the well of an off switch is
+       held by nothing fast, and Me4 duplicates Mb4.
+     - major
+     - The ABOVEn-driven gate of finding 11, which turns Me on within about 1 ns of the decoder
+       edge, or hold the incoming switch until Md is on.
+     - Step bench, rows ``step_forward_bias`` and ``step_reverse_current``.
+   * - 14
+     - The dead time spreads from 0 to 3.3 ns over corners. Zero overlap on the VR1 to VR4
+       down-step puts about 1.1 A of shoot-through into VR4, and 3.3 ns on an up-step from
+       2.33 V gives a 0.54 V dip.
+     - major
+     - Gate each turn-on on the sensed outgoing gate, restarting from each decoder edge.
+     - Step bench, rows ``step_dead_time`` and ``step_handover_gap``, at every corner.
+
+The reviewer found sound: driver 1's pull-up on VR1, since OUT stays at or below VR2 whenever VR1
+is low, Me on down-steps, which never pulls a well below its rail, Me's idle leakage (tens of uA at
+ff_hot), and device stress, since no node rises above VR1 at +3% (3.296 V).

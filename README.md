@@ -29,33 +29,46 @@ rails are outside this IP.
 ## Results
 
 Every figure below is from the schematic (transistors with estimated wire loads), simulated by
-ngspice 45 through `signoff sim signoff/ortdss.toml BENCH --corner tt` in this landing. Nothing is
-extracted yet, and the model does not exist yet. The verdict at every corner is in the output of
-`signoff run signoff/ortdss.toml`, and every row not met there is listed in `signoff/pending`.
+ngspice 45 in the run `signoff run signoff/ortdss.toml` of this landing, at the corners tt, ss_hot,
+ss_cold, ff_hot and ff_cold. Nothing is extracted yet, and the model does not exist yet. Every row
+not met is listed with its reason in `signoff/pending`, which CI prints.
 
-| Row | Specification | At tt | Bench |
-|---|---|---|---|
-| function_typical | 0 missed or extra steps on the 2 us record | 0 (16 required, 3 optional steps) | record |
-| function | 0 at every corner | 0 at tt | record |
-| drop | at most 100 mV, worst rail | 53.8 mV | drop |
-| settling | at most 30 ns | 15.0 ns | record |
-| bbm_dip | at most 300 mV | 114 mV | record |
-| efficiency | at least 88% at tt | 96.2% | record |
-| threshold_error_070 | at most 15 mV, 3 sigma of 30 samples | 6.3 mV | threshold |
-| threshold_error_080 | at most 15 mV, 3 sigma of 30 samples | 6.5 mV | threshold |
-| threshold_error_090 | at most 15 mV, 3 sigma of 30 samples | 8.0 mV | threshold |
-| quiescent | at most 0.5 mW at tt | 0.155 mW | quiescent |
-| powerup_off_current | at most 1 mA | not measured | powerup |
-| powerup_nwell | at most 50 mV | not measured | powerup |
-| model_agreement | within 2 points | model not built | model |
-| model_efficiency_20us | at least 93% (stretch) | model not built | model |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | logic |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | not built | flow |
+| Row | Specification | At tt | Worst corner | Status |
+|---|---|---|---|---|
+| function_typical | 0 missed or extra steps on the 2 us record at tt | 0 (16 required, 3 optional) | | met |
+| function | 0 at every corner | 0 | 0 at every corner | met |
+| drop | at most 100 mV, worst rail | 53.8 mV | 68.5 mV (ss_hot) | met |
+| settling | at most 30 ns | 14.9 ns | 18.2 ns (ss_hot) | met |
+| bbm_dip | at most 300 mV | 116 mV | 154 mV (ff_hot) | met |
+| efficiency | at least 88% at tt | 96.3% | | met |
+| threshold_error_070 | within 15 mV, 3 sigma of 30 samples at tt | -6.3 mV | | met |
+| threshold_error_080 | within 15 mV, 3 sigma of 30 samples at tt | -6.5 mV | | met |
+| threshold_error_090 | within 15 mV, 3 sigma of 30 samples at tt | -8.0 mV | | met |
+| quiescent | at most 0.5 mW at tt | 0.160 mW | | met |
+| powerup_off_current | at most 1 mA | not measured | | open: the bench stops at the PG edge |
+| powerup_nwell | at most 50 mV | not measured | | open: the bench stops at the PG edge |
+| model_agreement | within 2 points | | | open: model not built |
+| model_efficiency_20us | at least 93% (stretch) | | | open: model not built |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | | | open: not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | | | open: not built |
 
-The project adds its own rows for the limits that the design review set. These are forward bias at
-most 0.3 V on every switch junction, backward current at most 1 mA through any off switch, a
-handover gap of at most 1.5 ns, a dead time of 0.2 to 0.8 ns, and the comparator's input-pair
-headroom and delay. Their figures are in `signoff/ortdss.toml` and `signoff/pending`.
+The project adds its own rows for the limits that the design review set, judged in the same run.
+
+| Row | Limit | At tt | Worst corner | Status |
+|---|---|---|---|---|
+| step_forward_bias | at most 300 mV | 469 mV | 692 mV (ss_hot) | open |
+| step_reverse_current | at most 1 mA | 0.93 mA | 5.72 mA (ss_cold) | open |
+| step_handover_gap | at most 1.5 ns | 3.60 ns | 5.94 ns (ss_hot) | open |
+| step_dead_time | 0.2 to 0.8 ns | 0 to 0.79 ns | 0 to 3.30 ns | open |
+| record_forward_bias | at most 300 mV | 178 mV | 469 mV (ff_cold) | open |
+| powerup_forward_bias | at most 300 mV | not measured | | open |
+| comparator_pair_margin_070, _090 | at least 0 mV | 156 mV, 158 mV | -5.1 mV, -0.4 mV (ss_hot) | open |
+| comparator_delay_rise, _fall | at most 10 ns at ss_cold | | 3.1 ns, 7.6 ns | met |
+
+![The 2 us record at tt: ENV with its thresholds, and OUT with the four n-wells](doc/record_tt.png)
+
+The picture was made by `python3 scripts/plot_record.py RECORD doc/record_tt.png` from the
+record.dat of the record bench at tt (schematic) in this landing.
 
 ## Quick start
 
@@ -84,17 +97,18 @@ CI (`.ci/run`) installs the Python packages, builds everything from source with 
 
 ## CPU time
 
-One thread a run, measured with `signoff sim ... --corner tt -j 1` in this landing.
+User CPU of one run at tt with one thread, measured with `signoff sim signoff/ortdss.toml BENCH
+--corner tt -j 1` in this landing. The whole `signoff run` took 6 minutes of wall time on 8 cores.
 
 | Bench | What it runs | CPU at tt |
 |---|---|---|
-| record | whole circuit, band holds, lead-in and the 2 us record (2.5 us) | 195 s |
-| drop | whole circuit, each band held 250 ns | 32 s |
-| quiescent | whole circuit, each band held 200 ns | 30 s |
-| powerup | whole circuit, three runs of 110 us | not yet complete |
-| threshold | comparator bank, slow ramps through the thresholds | 5.5 s a sample |
-| step | power stage, steps, jumps and staircase | 122 s |
-| comparator_cm | one comparator, common-mode sweep and delay ramps | 5 s |
+| record | whole circuit, 3 us power-on, band holds, lead-in and the 2 us record | 148 s |
+| drop | whole circuit, 3 us power-on, each band held 250 ns | 38 s |
+| quiescent | whole circuit, 3 us power-on, each band held 200 ns | 40 s |
+| powerup | whole circuit, three runs of 110 us | 28 s until it stops at 44.2 us |
+| threshold | comparator bank, slow ramps through the thresholds | 4.9 s a sample |
+| step | power stage, steps, jumps and staircase | 85 s |
+| comparator_cm | one comparator, common-mode sweep and delay ramps | 4 s |
 
 ## Files
 

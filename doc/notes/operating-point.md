@@ -1,6 +1,6 @@
 # Operating point of the power stage
 
-A failed operating point falls back to a transient start, and that leaves the level shifter latches and the well ties in an arbitrary state. The power stage should therefore converge by Newton from its reset state (every SEL and ABOVE low) and from each selected rail. The whole-circuit benches still start the wells and off gates at their rails with a .nodeset (benches/fixture.inc).
+A failed operating point falls back to a transient start, and that leaves the level shifter latches and the well ties in an arbitrary state. The power stage should therefore converge by Newton from its reset state (every SEL and ABOVE low) and from each selected rail.
 
 ## Test
 
@@ -13,7 +13,7 @@ Each case is a DC operating point of the power stage alone with the step testben
 | VR3 selected (step testbench start) | transient start | dynamic gmin | transient start | transient start |
 | VR4 selected | not run | transient start | transient start | dynamic gmin |
 
-The whole-circuit record deck starts in reset, with the .nodeset of the fixture. Its operating point at tt was taken alone (no transient) for each power-path state, with the rail monitor of the first landing.
+The whole-circuit record deck starts in reset. With a .nodeset of every well and off gate at its rail, its operating point at tt was taken alone (no transient) for each power-path state, with the rail monitor of the first landing.
 
 | Power path | Record operating point |
 |---|---|
@@ -30,3 +30,9 @@ Note that the rail monitor committed after the first landing (its hysteresis loo
 ## Remaining
 
 Convergence moves between the cases with small changes to the well logic. The wells are powered by their own ties, and those ties are enabled by logic on the same wells, which gives Newton several loops with more than one solution. With the kept power path the power stage alone still falls back to a transient start in reset and with VR3 selected (the step testbench start), while the whole-circuit record converges by Newton from reset.
+
+## Bench start
+
+Newton's result for the whole circuit moved with every small change of the front end or the power path, and it failed at ff_cold in the first full sign-off run. The whole-circuit benches (drop, quiescent, record) therefore find their operating point as a power-on. They run ngspice's `optran 1 0 0 1n 3u 1u` before the transient, which ramps every supply from zero over 1 us with RST_N low and then settles for 2 us, so the 10 uF rail capacitors are charged and every latch is set by its inputs. This start converged at tt, ss_hot, ss_cold and ff_cold with the same netlist.
+
+A start with `uic` was tried first, with the rail capacitors, the wells, the off gates and the level shifter and driver nodes set by `.ic`. It ran at tt but stopped within 0.3 ns at ss_hot and ff_cold, because the PSP devices' internal source and drain nodes start at zero under the full terminal voltages. It was dropped.
