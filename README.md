@@ -72,8 +72,8 @@ record.dat of the record bench at tt (schematic) in this landing.
 
 ## Quick start
 
-You need the tools below on your PATH, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with the
-packages of `requirements.txt`.
+You need ngspice 45, Yosys with read_slang built in, and `signoff` on your PATH, the IHP SG13G2
+kit under `$PDK_ROOT`, and Python 3 with the packages of `requirements.txt`.
 
 ```
 make setup     # Python packages
@@ -98,7 +98,8 @@ CI (`.ci/run`) installs the Python packages, builds everything from source with 
 ## CPU time
 
 User CPU of one run at tt with one thread, measured with `signoff sim signoff/ortdss.toml BENCH
---corner tt -j 1` in this landing. The whole `signoff run` took 6 minutes of wall time on 8 cores.
+--corner tt -j 1` in this landing. A whole `.ci/run` on a clean clone took 6 minutes of wall time on 8 cores, almost all of it in
+`signoff run`.
 
 | Bench | What it runs | CPU at tt |
 |---|---|---|
