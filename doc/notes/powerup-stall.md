@@ -8,7 +8,7 @@ The whole-circuit power-up bench stops with "Timestep too small ... trouble with
 
 The rail monitor's hysteresis switch shorted a divider step and regenerated with almost no capacitance in the loop, and the run stopped exactly as HIGH1 rose. The loop is now closed through 100 kohm of rppd and 0.5 pF of cap_cmim (see the rail monitor note), and the comparator bank alone runs all 330 us of the bench through every trip.
 
-## Second cause, open
+## Second cause, fixed in the power path
 
 With the bounded monitor the whole circuit still stops at the PG edge. These private runs to 46 us at tt located it.
 
@@ -26,3 +26,62 @@ With the bounded monitor the whole circuit still stops at the PG edge. These pri
 The stall therefore needs the power stage's ABOVE inputs together, through the ABOVE level shifters and the output ties of the body selectors, and is not in the monitor. It has not been traced further.
 
 With the decoder's PG input held low, the whole circuit ran all three runs. In the second run (rails up in descending order) switch 2 carried 1.19 mA at 129.5 us with 384 mV of forward bias as VR2 ramped up under VR1, and switch 4 0.95 mA at 148.5 us. PG is low at both times in the real bench as well, so the power path must also be mended for the row powerup_off_current.
+
+## Power path changes for findings 11 and 12
+
+The body selectors of switches 2 to 4 were changed as review findings 11 and 12 ask, and the PG rise of the first run now passes. Each row below is a private run of the whole power-up deck at tt from the same netlist, with only the change named.
+
+| Change | Result |
+|---|---|
+| Mc enabled by ABOVED low while SEL is high and by GATEHI low once SEL has fallen (off in reset and while a lower rail is selected), Me gate driven from ABOVE (60 um hv NMOS on the core-side ABOVE plus a three-stage buffer from ABOVEF) | stops at 44.2006 us (PG rise), as before |
+| same, timepoints forced every 50 ps from 44.195 to 44.205 us | runs through the PG rise |
+| same, Md held off | runs through, but switch 4 is forward biased by 548 mV at 44.221 us |
+| same, Me held off | runs through, 43 mV |
+| same, Md and Me held off | stops at 0.98 us |
+| Me gate from the output tie enable (OUTON) through its own stage | runs through the PG rise (4 mV on switch 4), stops at 66.40 us (PG fall) |
+| kept: Me gate from ABOVE, in series with a device gated by the next rail down | runs through the PG rise (100 mV on switch 4), stops at 66.40 us (PG fall) |
+| kept, with a 50 fF cmim on both level shifter outputs | stops at 44.2009 us, not kept |
+
+Gated from ABOVE alone, Me ties the well of switch 4 to OUT as soon as PG rises in band 1, while OUT is still near 0 V, and Ma4 cannot hold the well at its rail. The same would happen to a switch that a jump passes. The series device on the next rail down keeps Me off until OUT is a threshold above that rail, which cut the sag of the well of switch 4 at the PG rise to 100 mV, and the ABOVE-driven gate still turns Me off whenever pg or RST_N is low.
+
+The kept power path gives these figures for the part of the first run before the stop (ascending power-up and the PG rise only). The bench does not print them, because it stops.
+
+| Switch | Off current (mA) | n-well error (mV) |
+|---|---|---|
+| 1 | 0.0004 | 0.0 |
+| 2 | 0.00002 | 0.002 |
+| 3 | 0.0008 | 2.3 |
+| 4 | 0.0006 | 0.0 |
+
+The worst forward bias was 173 mV.
+
+The whole-circuit record at tt still passes with the kept power path.
+
+| Figure | Before | Kept power path |
+|---|---|---|
+| sequence_errors | 0 | 0 |
+| settle_ns | 14.9 | 17.3 |
+| dip_mv | 116 | 134 |
+| efficiency_pct | 96.3 | 96.15 |
+| forward_bias_mv | not noted | 259 |
+
+## Third cause, open
+
+The bench now stops at 66.40 us in the first run, when VR1 falls through its trip and PG falls with switch 3 on. These private runs to 72 us at tt located it. The first six use the Me gate from OUTON, which stops at the same time as the kept power path.
+
+| Change | Result |
+|---|---|
+| Md, Me or Mc held off (three runs) | stops at 66.40 us |
+| power-stage ABOVE inputs tied low | stops |
+| power-stage SEL inputs tied low | stops |
+| all power-stage inputs tied low | runs through |
+| decoder PG input tied low | runs through |
+| timepoints forced every 50 ps from 66.39 to 66.43 us | runs through |
+| kept power path, 1 kohm rppd in series with every level shifter input | stops at 44.2075 us (PG rise), not kept |
+| kept power path, 5 kohm rppd in series with every level shifter input | stops at 66.40 us, not kept |
+| kept power path, maximum step 10 ns instead of 20 ns | stops at 44.2073 us (PG rise) |
+| kept power path, maximum step 5 ns | runs through the PG fall, stops at 106.2 us as VDD falls at the end of the first run (2 min 4 s of CPU) |
+
+Just before the stop the monitor's HIGH1 falls from 1.10 to 0.94 V within one 20 ns step, so the regenerative edge of the monitor, the decoder and every power-stage input that changes all fall into one step of the 20 ns maximum. Newton fails there, and the step is then cut until the 10 uF rail capacitors dominate the matrix, which is why ngspice names node rail1. No single tie of the power path is needed for the stop, and the run goes through when the edge is taken in small steps. The likely fixes are a faster PG edge in the rail monitor or a smaller maximum step in the bench. Neither has been tried, because both lie outside the power path.
+
+The run with a 5 ns maximum step also shows a fault that the bench will report once it runs through. At the PG fall of the first run switch 3 turns off with OUT near 1.95 V, and it still carries 15.1 mA at 66.424 us while its gate is within 0.3 V of its well (row powerup_off_current allows 1 mA). The worst forward bias of that run was 175 mV. Whether this current is the tail of the turn-off into the 500 pF load, which the bench counts once the gate is near its well, or a backward current, has not been checked.
