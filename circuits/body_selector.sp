@@ -1,6 +1,6 @@
 * N-well selector
 
-.subckt body_selector VR OUT VMAX GATE SEL ABOVE ABOVEB ABOVEC ABOVEI VRLOW VSS
+.subckt body_selector VR VRLOW OUT VMAX GATE SEL ABOVE ABOVEB ABOVEC VSS
 * Hold the well while the ties are idle
 * Ma is 400 um so that it holds the well at its rail against the subthreshold
 * current of Me while OUT is low and both logic ties are released.
@@ -40,24 +40,15 @@ XCV ABOVEN1 VSS cap_cmim w=10u l=10u
 XMNW ABOVEL1 ABOVEN1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPW ABOVEL1 ABOVEN1 VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* Invert SEL for the rail tie enable
-* Small, because it only drives the two SELI devices below
-XMNS1 SELI SEL VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPS1 SELI SEL VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* Enable the rail tie while the switch conducts or its gate rises
-* RAILON follows the inverse of ABOVED while selected, so a switch arriving from
-* above waits for OUT to reach the rail, and the inverse of GATEHI once released.
-* In reset every gate is high, so the tie is off and Ma and Mb hold the well.
-* Sized as the buffer input stage that follows (8 um NMOS, 16 um PMOS)
-XMNJ1 RAILON SEL NJ1 VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNJ2 NJ1 ABOVED VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNJ3 RAILON SELI NJ2 VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNJ4 NJ2 GATEHI VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPJ1 PJ SEL VMAX VMAX sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XMPJ2 PJ ABOVED VMAX VMAX sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XMPJ3 RAILON SELI PJ VMAX sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XMPJ4 RAILON GATEHI PJ VMAX sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* Enable the rail tie unless OUT may sit above the rail
+* The tie stays on through the gate's rise after release, and waits for ABOVED
+* when the switch has just arrived from above.
+XMNJ1 RAILON ABOVED NJ VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNJ2 NJ SEL VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNJ3 NJ GATEHI VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPJ1 RAILON ABOVED VMAX VMAX sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMPJ2 PJ SEL VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPJ3 RAILON GATEHI PJ VMAX sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * Buffer the rail tie enable
 XMNK RAILONB RAILON VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -104,28 +95,10 @@ XMPR OUTON OUTONB VMAX VMAX sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=6
 XMNS TIEG OUTON VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 XMPS TIEG OUTON VMAX VMAX sg13_hv_pmos w=250u l=0.4u ng=25 as=49p ad=49p ps=269.8u pd=269.8u
 
-* Drive the third tie from ABOVE
-* The core-side ABOVE pulls the gate down at once, and the buffered fast side of the
-* shifter takes over, so the tie turns on soon after the decoder edge. While
-* ABOVE is low (and so whenever pg or RST_N is low) the gate is held at VMAX.
-XMNG1 MEGA ABOVEF VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPG1 MEGA ABOVEF VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNG2 MEGB MEGA VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMPG2 MEGB MEGA VMAX VMAX sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* Final stage 40 um and 100 um, aimed at a 1 ns gate rise when ABOVE falls
-XMNG3 TIEE MEGB VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMPG3 TIEE MEGB VMAX VMAX sg13_hv_pmos w=100u l=0.4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-* 1.2 V drive on an hv NMOS, 60 um aimed at pulling the 2000 um gate down in about 1 ns
-XMNG4 TIEE ABOVEI VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
-
 * Follow OUT past the rail on a jump
-* Conducts while ABOVE is high and OUT is a threshold above the next rail down, while
-* the logic ties change over. The series device on the next rail down keeps the tie
-* from pulling the well below its rail while OUT is still low after reset or on a jump
-* (gated from ABOVE alone it forward biased switch 4 by 0.55 V at power-up).
-* Both devices 2000 um, as Md
-XMEL NE VRLOW OUT VMAX sg13_hv_pmos w=2000u l=0.4u ng=200 as=383p ad=380p ps=2097u pd=2076u
-XME VMAX TIEE NE VMAX sg13_hv_pmos w=2000u l=0.4u ng=200 as=383p ad=380p ps=2097u pd=2076u
+* Gated from the next rail down, this tie conducts once OUT is about 0.25 V above
+* its own rail, while the logic ties are still changing over.
+XME VMAX VRLOW OUT VMAX sg13_hv_pmos w=2000u l=0.4u ng=200 as=383p ad=380p ps=2097u pd=2076u
 
 * Tie the well to the output
 * Carries the well and the off gate along with a 1 V/ns up-step (about 80 mA)

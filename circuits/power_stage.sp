@@ -16,7 +16,7 @@ XDRV2 SELH2 GDRV2 VMAX2 VSS driver2
 XWG2 GDRV2 GATE2 VSS wire_gate2
 XWS2 VR2 RAIL2 OUT OUT2 VSS wire_switch2
 XSW2 RAIL2 OUT2 GATE2 VMAX2 switch2
-XBS2 RAIL2 OUT2 VMAX2 GATE2 SELH2 ABOVEH2 ABOVEB2 ABOVEC2 ABOVE2 VR3 VSS body_selector
+XBS2 RAIL2 VR3 OUT2 VMAX2 GATE2 SELH2 ABOVEH2 ABOVEB2 ABOVEC2 VSS body_selector
 
 * Rail 3
 XLS3 SEL3 SELH3 SELB3 SELC3 VMAX3 VDD VSS level_shifter
@@ -25,7 +25,7 @@ XDRV3 SELH3 GDRV3 VMAX3 VSS driver3
 XWG3 GDRV3 GATE3 VSS wire_gate3
 XWS3 VR3 RAIL3 OUT OUT3 VSS wire_switch3
 XSW3 RAIL3 OUT3 GATE3 VMAX3 switch3
-XBS3 RAIL3 OUT3 VMAX3 GATE3 SELH3 ABOVEH3 ABOVEB3 ABOVEC3 ABOVE3 VR4 VSS body_selector
+XBS3 RAIL3 VR4 OUT3 VMAX3 GATE3 SELH3 ABOVEH3 ABOVEB3 ABOVEC3 VSS body_selector
 
 * Rail 4
 XLS4 SEL4 SELH4 SELB4 SELC4 VMAX4 VDD VSS level_shifter
@@ -34,5 +34,5 @@ XDRV4 SELH4 GDRV4 VMAX4 VSS driver4
 XWG4 GDRV4 GATE4 VSS wire_gate4
 XWS4 VR4 RAIL4 OUT OUT4 VSS wire_switch4
 XSW4 RAIL4 OUT4 GATE4 VMAX4 switch4
-XBS4 RAIL4 OUT4 VMAX4 GATE4 SELH4 ABOVEH4 ABOVEB4 ABOVEC4 ABOVE4 RAIL4 VSS body_selector
+XBS4 RAIL4 RAIL4 OUT4 VMAX4 GATE4 SELH4 ABOVEH4 ABOVEB4 ABOVEC4 VSS body_selector
 .ends power_stage

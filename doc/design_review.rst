@@ -115,9 +115,8 @@ worked cases by hand from the kit's model cards without simulation.
 - Driver 1's final pull-up sits on the VR1 rail bus in its own n-well, which relies on OUT never
   rising above VR1.
 
-The review of these changes found the faults below. Findings 11 and 12 have been changed in the
-power path as their rows say, but their runs are not complete, so every finding stays open on the
-sign-off pending list.
+The review of these changes found the faults below. A change for findings 11 and 12 was tried as
+their rows say and then reverted, so every finding stays open on the sign-off pending list.
 
 .. list-table::
    :header-rows: 1
@@ -140,11 +139,13 @@ sign-off pending list.
      - Power-up bench, second run, at tt and ss_cold (row ``powerup_off_current``). The bench
        does not yet reach this point.
 
-       Changed: the gate of Me is driven from ABOVEn (a 60 um hv NMOS from the core-side ABOVEn and a
-       buffer from ABOVEF), and Me is in series with a device gated by the next rail down, because
+       Tried: the gate of Me was driven from ABOVEn (a 60 um hv NMOS from the core-side ABOVEn and a
+       buffer from ABOVEF), and Me was put in series with a device gated by the next rail down, because
        Me gated from ABOVEn alone forward biased switch 4 by 0.55 V at the pg edge. The power-up
-       bench at tt now passes the pg rise of the first run with at most 173 mV of forward bias
-       (doc/notes/powerup-stall.md) but stops at the pg fall, so the second run is not reached.
+       bench at tt then passed the pg rise of the first run with at most 173 mV of forward bias
+       but stopped at the pg fall. The change was reverted, because in the same ``signoff run`` the
+       step bench's backward current at tt rose from 0.93 to 19.5 mA and the record's dip at
+       ss_hot from 148 to 284 mV (doc/notes/powerup-stall.md).
    * - 12
      - RST_N asserted in band 3 at tt, OUT near 3.13 V. Mc3 pulls VMAX3 toward 2.0 V against Me3,
        so VMAX3 sits near 2.16 V, and switch 3 conducts about 80 mA backward with its output
@@ -155,10 +156,10 @@ sign-off pending list.
        device gated by OUT.
      - Power-up bench, third run, and an RST_N assertion in band 3 at tt, ff_hot and ss_cold.
 
-       Changed: Mc is enabled by ABOVED low while SELn is high and by GATEHI low once SELn has
-       fallen, so it is off in reset and while a lower rail is selected. The record at tt still
-       passes (doc/notes/powerup-stall.md). The third power-up run and the band 3 RST_N case are
-       not run yet.
+       Tried: Mc was enabled by ABOVED low while SELn is high and by GATEHI low once SELn has
+       fallen, so it is off in reset and while a lower rail is selected. It was reverted together
+       with the change of finding 11. The third power-up run and the band 3 RST_N case are not run
+       yet.
    * - 13
      - Me conducts only once OUT exceeds the next rail down by a threshold. At ss_cold that leaves
        a window of 0.31, 0.41 and 0.7 V above VR2, VR3 and VR4 where the well of an off switch is

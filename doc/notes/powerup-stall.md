@@ -8,7 +8,7 @@ The whole-circuit power-up bench stops with "Timestep too small ... trouble with
 
 The rail monitor's hysteresis switch shorted a divider step and regenerated with almost no capacitance in the loop, and the run stopped exactly as HIGH1 rose. The loop is now closed through 100 kohm of rppd and 0.5 pF of cap_cmim (see the rail monitor note), and the comparator bank alone runs all 330 us of the bench through every trip.
 
-## Second cause, fixed in the power path
+## Second cause, open
 
 With the bounded monitor the whole circuit still stops at the PG edge. These private runs to 46 us at tt located it.
 
@@ -28,6 +28,8 @@ The stall therefore needs the power stage's ABOVE inputs together, through the A
 With the decoder's PG input held low, the whole circuit ran all three runs. In the second run (rails up in descending order) switch 2 carried 1.19 mA at 129.5 us with 384 mV of forward bias as VR2 ramped up under VR1, and switch 4 0.95 mA at 148.5 us. PG is low at both times in the real bench as well, so the power path must also be mended for the row powerup_off_current.
 
 ## Power path changes for findings 11 and 12
+
+The power path tried here (called kept below, because it was kept while the attempts ran) was reverted after a whole `signoff run`. In that run the step bench's backward current at tt rose from 0.93 to 19.5 mA, its forward bias from 469 to 784 mV, and the record's dip at ss_hot from 148 to 284 mV, against a power-up bench that still stopped. The committed power path is the one before these changes, and its power-up bench stops at the PG rise (44.20 us at tt).
 
 The body selectors of switches 2 to 4 were changed as review findings 11 and 12 ask, and the PG rise of the first run now passes. Each row below is a private run of the whole power-up deck at tt from the same netlist, with only the change named.
 
@@ -85,3 +87,15 @@ The bench now stops at 66.40 us in the first run, when VR1 falls through its tri
 Just before the stop the monitor's HIGH1 falls from 1.10 to 0.94 V within one 20 ns step, so the regenerative edge of the monitor, the decoder and every power-stage input that changes all fall into one step of the 20 ns maximum. Newton fails there, and the step is then cut until the 10 uF rail capacitors dominate the matrix, which is why ngspice names node rail1. No single tie of the power path is needed for the stop, and the run goes through when the edge is taken in small steps. The likely fixes are a faster PG edge in the rail monitor or a smaller maximum step in the bench. Neither has been tried, because both lie outside the power path.
 
 The run with a 5 ns maximum step also shows a fault that the bench will report once it runs through. At the PG fall of the first run switch 3 turns off with OUT near 1.95 V, and it still carries 15.1 mA at 66.424 us while its gate is within 0.3 V of its well (row powerup_off_current allows 1 mA). The worst forward bias of that run was 175 mV. Whether this current is the tail of the turn-off into the 500 pF load, which the bench counts once the gate is near its well, or a backward current, has not been checked.
+
+## Maximum step of the bench
+
+The bench's transient takes at most 20 ns a step. With the tried power path above (since reverted), the same deck was run at tt with a smaller maximum step, outside the configuration.
+
+| Maximum step | Where it stops | CPU |
+|---|---|---|
+| 20 ns (the bench) | 66.40 us, PG fall of run 1 | 35 s |
+| 5 ns | 106.2 us, VDD fall of run 1 | 119 s |
+| 2 ns | 286.4 us, PG fall of run 3 | 667 s |
+
+With 2 ns the first two runs complete. signoff voids a run that stops, so these figures are read from its log and stand for no row. They give a settled n-well error of at most 2.3 mV and a forward bias of at most 181 mV in both runs. They also give 15.4 mA and 15.1 mA through switch 3 while its gate is within 0.3 V of its well as it turns off at the PG fall, which would miss the 1 mA limit of powerup_off_current. Whether that current is the tail of the turn-off into the load or a backward current has not been checked. A smaller step alone does not make the bench complete, and the PG edge still has to be made solvable.
