@@ -1,16 +1,7 @@
 ortdss record bench
 .include $ROOT/benches/netlist.inc
 .include $ROOT/benches/fixture.inc
-
-* supplies
-Vs1 SR1 0 {vrail1}
-Vs2 SR2 0 {vrail2}
-Vs3 SR3 0 {vrail3}
-Vs4 SR4 0 {vrail4}
-Vdd VDDS 0 {vdd}
-Vref VREFS 0 1.0
-Ibias 0 IBIAS 10u
-Vrst RST_S 0 PWL(0 0 5n 0 6n {vdd})
+.include $ROOT/benches/supplies.inc
 
 * band holds, lead-in and 2 us record window
 .include $ROOT/build/envelope/record_2us.inc
@@ -20,9 +11,7 @@ set num_threads=1
 save v(env_src) v(out) v(vr1) v(vr2) v(vr3) v(vr4) v(vdd) v(vref) v(ibias)
 + i(vam1) i(vam2) i(vam3) i(vam4) i(vamdd) i(vamref)
 + v(xdut.xpower.vmax1) v(xdut.xpower.vmax2) v(xdut.xpower.vmax3) v(xdut.xpower.vmax4)
-* Find the operating point as a power-on, because Newton finds none for the whole circuit
-* from its reset state. Every supply ramps over 1 us with RST_N low, and 2 us more settle the
-* 10 uF rail capacitors.
+* power-on operating point
 optran 1 0 0 1n 3u 1u
 tran 0.2n 2.5u
 
