@@ -31,33 +31,33 @@ Venv ENV_SRC 0 PWL(0 0.75 219u 0.75 219.01u 0.97)
 .control
 set num_threads=1
 save v(out) v(vr1) v(vr2) v(vr3) v(vr4)
-+ v(xdut.xpower.vmax1) v(xdut.xpower.vmax2) v(xdut.xpower.vmax3) v(xdut.xpower.vmax4)
++ v(xdut.vmax1) v(xdut.vmax2) v(xdut.vmax3) v(xdut.vmax4)
 + v(xdut.xpower.gate1) v(xdut.xpower.gate2) v(xdut.xpower.gate3) v(xdut.xpower.gate4)
 + @n.xdut.xpower.xsw1.xm1.nsg13_hv_pmos[ids] @n.xdut.xpower.xsw2.xm1.nsg13_hv_pmos[ids]
 + @n.xdut.xpower.xsw3.xm1.nsg13_hv_pmos[ids] @n.xdut.xpower.xsw4.xm1.nsg13_hv_pmos[ids]
 tran 10n 330u 0 20n
 
 * switch current while its gate is within 0.3 V of its n-well
-let off1 = abs(@n.xdut.xpower.xsw1.xm1.nsg13_hv_pmos[ids]) * ((v(xdut.xpower.vmax1) - v(xdut.xpower.gate1)) lt 0.3)
-let off2 = abs(@n.xdut.xpower.xsw2.xm1.nsg13_hv_pmos[ids]) * ((v(xdut.xpower.vmax2) - v(xdut.xpower.gate2)) lt 0.3)
-let off3 = abs(@n.xdut.xpower.xsw3.xm1.nsg13_hv_pmos[ids]) * ((v(xdut.xpower.vmax3) - v(xdut.xpower.gate3)) lt 0.3)
-let off4 = abs(@n.xdut.xpower.xsw4.xm1.nsg13_hv_pmos[ids]) * ((v(xdut.xpower.vmax4) - v(xdut.xpower.gate4)) lt 0.3)
+let off1 = abs(@n.xdut.xpower.xsw1.xm1.nsg13_hv_pmos[ids]) * ((v(xdut.vmax1) - v(xdut.xpower.gate1)) lt 0.3)
+let off2 = abs(@n.xdut.xpower.xsw2.xm1.nsg13_hv_pmos[ids]) * ((v(xdut.vmax2) - v(xdut.xpower.gate2)) lt 0.3)
+let off3 = abs(@n.xdut.xpower.xsw3.xm1.nsg13_hv_pmos[ids]) * ((v(xdut.vmax3) - v(xdut.xpower.gate3)) lt 0.3)
+let off4 = abs(@n.xdut.xpower.xsw4.xm1.nsg13_hv_pmos[ids]) * ((v(xdut.vmax4) - v(xdut.xpower.gate4)) lt 0.3)
 
 * higher terminal of each switch
 let high1 = (v(vr1) gt v(out)) * v(vr1) + (v(vr1) le v(out)) * v(out)
 let high2 = (v(vr2) gt v(out)) * v(vr2) + (v(vr2) le v(out)) * v(out)
 let high3 = (v(vr3) gt v(out)) * v(vr3) + (v(vr3) le v(out)) * v(out)
 let high4 = (v(vr4) gt v(out)) * v(vr4) + (v(vr4) le v(out)) * v(out)
-let well1 = abs(v(xdut.xpower.vmax1) - high1)
-let well2 = abs(v(xdut.xpower.vmax2) - high2)
-let well3 = abs(v(xdut.xpower.vmax3) - high3)
-let well4 = abs(v(xdut.xpower.vmax4) - high4)
+let well1 = abs(v(xdut.vmax1) - high1)
+let well2 = abs(v(xdut.vmax2) - high2)
+let well3 = abs(v(xdut.vmax3) - high3)
+let well4 = abs(v(xdut.vmax4) - high4)
 
 * junction forward bias, both terminals of every switch
-let fwd1 = high1 - v(xdut.xpower.vmax1)
-let fwd2 = high2 - v(xdut.xpower.vmax2)
-let fwd3 = high3 - v(xdut.xpower.vmax3)
-let fwd4 = high4 - v(xdut.xpower.vmax4)
+let fwd1 = high1 - v(xdut.vmax1)
+let fwd2 = high2 - v(xdut.vmax2)
+let fwd3 = high3 - v(xdut.vmax3)
+let fwd4 = high4 - v(xdut.vmax4)
 
 * report each run
 let starts = vector(3)*110u

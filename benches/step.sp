@@ -48,10 +48,21 @@ XBABOVE2 ABOVE2 ABOVE2_SRC VDD 0 sg13g2_buf_2
 XBABOVE3 ABOVE3 ABOVE3_SRC VDD 0 sg13g2_buf_2
 XBABOVE4 ABOVE4 ABOVE4_SRC VDD 0 sg13g2_buf_2
 
-XPOWER SEL1 SEL2 SEL3 SEL4 ABOVE2 ABOVE3 ABOVE4 VR1 VR2 VR3 VR4 OUT VDD 0 power_stage
+* Shift the codes into the well domains
+XLS1 SEL1 SELH1 SELB1 SELC1 VMAX1 VDD 0 level_shifter
+XLS2 SEL2 SELH2 SELB2 SELC2 VMAX2 VDD 0 level_shifter
+XLS3 SEL3 SELH3 SELB3 SELC3 VMAX3 VDD 0 level_shifter
+XLS4 SEL4 SELH4 SELB4 SELC4 VMAX4 VDD 0 level_shifter
+XLSA2 ABOVE2 ABOVEH2 ABOVEB2 ABOVEC2 VMAX2 VDD 0 level_shifter
+XLSA3 ABOVE3 ABOVEH3 ABOVEB3 ABOVEC3 VMAX3 VDD 0 level_shifter
+XLSA4 ABOVE4 ABOVEH4 ABOVEB4 ABOVEC4 VMAX4 VDD 0 level_shifter
+
+XPOWER SELH1 SELH2 SELH3 SELH4 SELB1 SELB2 SELB3 SELB4 SELC1 SELC2 SELC3 SELC4
++ ABOVEH2 ABOVEH3 ABOVEH4 ABOVEB2 ABOVEB3 ABOVEB4 ABOVEC2 ABOVEC3 ABOVEC4
++ VMAX1 VMAX2 VMAX3 VMAX4 VR1 VR2 VR3 VR4 OUT 0 power_stage
 
 .save v(OUT) v(VR1) v(VR2) v(VR3) v(VR4)
-.save v(xpower.vmax1) v(xpower.vmax2) v(xpower.vmax3) v(xpower.vmax4)
+.save v(vmax1) v(vmax2) v(vmax3) v(vmax4)
 .save v(xpower.gate1) v(xpower.gate2) v(xpower.gate3) v(xpower.gate4)
 .save v(xpower.rail1) v(xpower.rail2) v(xpower.rail3) v(xpower.rail4)
 .save v(xpower.out1) v(xpower.out2) v(xpower.out3) v(xpower.out4)
@@ -124,10 +135,10 @@ foreach ts 300 400 500 700 950 1000 1050 1250 1450
 end
 
 * Take reverse current of each switch while its gate is off
-let off1 = v(xpower.gate1) gt (v(xpower.vmax1) - 0.4)
-let off2 = v(xpower.gate2) gt (v(xpower.vmax2) - 0.4)
-let off3 = v(xpower.gate3) gt (v(xpower.vmax3) - 0.4)
-let off4 = v(xpower.gate4) gt (v(xpower.vmax4) - 0.4)
+let off1 = v(xpower.gate1) gt (v(vmax1) - 0.4)
+let off2 = v(xpower.gate2) gt (v(vmax2) - 0.4)
+let off3 = v(xpower.gate3) gt (v(vmax3) - 0.4)
+let off4 = v(xpower.gate4) gt (v(vmax4) - 0.4)
 let rev1 = vecmax(-isw1 * off1) * 1000
 let rev2 = vecmax(-isw2 * off2) * 1000
 let rev3 = vecmax(-isw3 * off3) * 1000
@@ -143,14 +154,14 @@ echo "reverse_current_ma = $&rev4"
 
 * Take the worst forward bias of each well junction after start-up
 let settled = time gt 5n
-let fbout1 = vecmax((v(xpower.out1) - v(xpower.vmax1)) * settled) * 1000
-let fbrail1 = vecmax((v(xpower.rail1) - v(xpower.vmax1)) * settled) * 1000
-let fbout2 = vecmax((v(xpower.out2) - v(xpower.vmax2)) * settled) * 1000
-let fbrail2 = vecmax((v(xpower.rail2) - v(xpower.vmax2)) * settled) * 1000
-let fbout3 = vecmax((v(xpower.out3) - v(xpower.vmax3)) * settled) * 1000
-let fbrail3 = vecmax((v(xpower.rail3) - v(xpower.vmax3)) * settled) * 1000
-let fbout4 = vecmax((v(xpower.out4) - v(xpower.vmax4)) * settled) * 1000
-let fbrail4 = vecmax((v(xpower.rail4) - v(xpower.vmax4)) * settled) * 1000
+let fbout1 = vecmax((v(xpower.out1) - v(vmax1)) * settled) * 1000
+let fbrail1 = vecmax((v(xpower.rail1) - v(vmax1)) * settled) * 1000
+let fbout2 = vecmax((v(xpower.out2) - v(vmax2)) * settled) * 1000
+let fbrail2 = vecmax((v(xpower.rail2) - v(vmax2)) * settled) * 1000
+let fbout3 = vecmax((v(xpower.out3) - v(vmax3)) * settled) * 1000
+let fbrail3 = vecmax((v(xpower.rail3) - v(vmax3)) * settled) * 1000
+let fbout4 = vecmax((v(xpower.out4) - v(vmax4)) * settled) * 1000
+let fbrail4 = vecmax((v(xpower.rail4) - v(vmax4)) * settled) * 1000
 let fb1 = (fbout1 gt fbrail1) * fbout1 + (fbout1 le fbrail1) * fbrail1
 let fb2 = (fbout2 gt fbrail2) * fbout2 + (fbout2 le fbrail2) * fbrail2
 let fb3 = (fbout3 gt fbrail3) * fbout3 + (fbout3 le fbrail3) * fbrail3

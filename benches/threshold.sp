@@ -28,7 +28,11 @@ VENV envs 0 pwl(
 + 1340n 0.600 1360n 0.600)
 RENV envs env 1k
 
-Xbank env vref ibias vr1 vr2 vr3 vr4 t1 t2 t3 pg vdd 0 comparator_bank
+* level shifters idle, wells on their rails
+Xbank env vref ibias vr1 vr2 vr3 vr4 t1 t2 t3 pg
++ 0 0 0 0 0 0 0 vr1 vr2 vr3 vr4
++ selh1 selh2 selh3 selh4 selb1 selb2 selb3 selb4 selc1 selc2 selc3 selc4
++ aboveh2 aboveh3 aboveh4 aboveb2 aboveb3 aboveb4 abovec2 abovec3 abovec4 vdd 0 comparator_bank
 
 * standard-cell loads
 Xload1 y1 t1 vdd 0 sg13g2_inv_1

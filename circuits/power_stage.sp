@@ -1,8 +1,9 @@
-* Power stage: level shifters, drivers, well selectors and rail switches
+* Power stage: drivers, well selectors and rail switches
 
-.subckt power_stage SEL1 SEL2 SEL3 SEL4 ABOVE2 ABOVE3 ABOVE4 VR1 VR2 VR3 VR4 OUT VDD VSS
+.subckt power_stage SELH1 SELH2 SELH3 SELH4 SELB1 SELB2 SELB3 SELB4 SELC1 SELC2 SELC3 SELC4
++ ABOVEH2 ABOVEH3 ABOVEH4 ABOVEB2 ABOVEB3 ABOVEB4 ABOVEC2 ABOVEC3 ABOVEC4
++ VMAX1 VMAX2 VMAX3 VMAX4 VR1 VR2 VR3 VR4 OUT VSS
 * Rail 1
-XLS1 SEL1 SELH1 SELB1 SELC1 VMAX1 VDD VSS level_shifter
 XDRV1 SELH1 GDRV1 VMAX1 RAIL1 VSS driver1
 XWG1 GDRV1 GATE1 VSS wire_gate1
 XWS1 VR1 RAIL1 OUT OUT1 VSS wire_switch1
@@ -10,8 +11,6 @@ XSW1 RAIL1 OUT1 GATE1 VMAX1 switch1
 XBS1 RAIL1 OUT1 VMAX1 VSS body_selector1
 
 * Rail 2
-XLS2 SEL2 SELH2 SELB2 SELC2 VMAX2 VDD VSS level_shifter
-XLSA2 ABOVE2 ABOVEH2 ABOVEB2 ABOVEC2 VMAX2 VDD VSS level_shifter
 XDRV2 SELH2 GDRV2 VMAX2 VSS driver2
 XWG2 GDRV2 GATE2 VSS wire_gate2
 XWS2 VR2 RAIL2 OUT OUT2 VSS wire_switch2
@@ -19,8 +18,6 @@ XSW2 RAIL2 OUT2 GATE2 VMAX2 switch2
 XBS2 RAIL2 VR3 OUT2 VMAX2 GATE2 SELH2 ABOVEH2 ABOVEB2 ABOVEC2 VSS body_selector
 
 * Rail 3
-XLS3 SEL3 SELH3 SELB3 SELC3 VMAX3 VDD VSS level_shifter
-XLSA3 ABOVE3 ABOVEH3 ABOVEB3 ABOVEC3 VMAX3 VDD VSS level_shifter
 XDRV3 SELH3 GDRV3 VMAX3 VSS driver3
 XWG3 GDRV3 GATE3 VSS wire_gate3
 XWS3 VR3 RAIL3 OUT OUT3 VSS wire_switch3
@@ -28,8 +25,6 @@ XSW3 RAIL3 OUT3 GATE3 VMAX3 switch3
 XBS3 RAIL3 VR4 OUT3 VMAX3 GATE3 SELH3 ABOVEH3 ABOVEB3 ABOVEC3 VSS body_selector
 
 * Rail 4
-XLS4 SEL4 SELH4 SELB4 SELC4 VMAX4 VDD VSS level_shifter
-XLSA4 ABOVE4 ABOVEH4 ABOVEB4 ABOVEC4 VMAX4 VDD VSS level_shifter
 XDRV4 SELH4 GDRV4 VMAX4 VSS driver4
 XWG4 GDRV4 GATE4 VSS wire_gate4
 XWS4 VR4 RAIL4 OUT OUT4 VSS wire_switch4
