@@ -17,8 +17,8 @@ XM6 RIGHT GATEL VDD VDD sg13_lv_pmos w=11u l=0.35u ng=4 as=2.915p ad=2.09p ps=18
 
 * level shift
 * Each shift device sits in its own n-well tied to its source, and at 1 uA in deep weak inversion its VSG tracks the loads over process and temperature.
-XM15 GATEL GATEL LEFT LEFT sg13_lv_pmos w=40u l=0.35u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ 1/50 of the load current density, so the loads keep about 0.1 V of VSD
-XM16 GATER GATER RIGHT RIGHT sg13_lv_pmos w=40u l=0.35u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ same as XM15
+XM15 GATEL GATEL LEFT LEFT sg13_lv_pmos w=20u l=0.35u ng=4 as=5.3p ad=3.8p ps=28.12u pd=21.52u $ half the first cut's 40 um, which left the pair in triode at ss_hot with ENV at 1.05 V
+XM16 GATER GATER RIGHT RIGHT sg13_lv_pmos w=20u l=0.35u ng=4 as=5.3p ad=3.8p ps=28.12u pd=21.52u $ same as XM15
 XC1 LEFT GATEL cap_cmim w=25.8u l=25.8u $ 1 pF, four times the gate load, so the loop gain holds on fast edges
 XC2 RIGHT GATER cap_cmim w=25.8u l=25.8u $ same as XC1
 XM7 GATEL NBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA, 1:10 of the bias diode
