@@ -3,9 +3,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup decoder envelope test record signoff clean
+.PHONY: all setup decoder envelope layout layout-png test record signoff clean
 
-all: decoder envelope
+all: decoder envelope layout
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -23,6 +23,19 @@ envelope: $(BUILD)/envelope/record_2us.inc
 
 $(BUILD)/envelope/record_2us.inc: scripts/envelope.py scripts/record_schedule.py scripts/record_measure.py
 	$(PYTHON) scripts/envelope.py --out $(BUILD)/envelope
+
+# comparator bank drawn from the kit's PCells
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+BANK_SOURCES := $(addprefix circuits/,comparator_bank.sp ladder.sp bias.sp comparator.sp rail_monitor.sp level_shifter.sp)
+
+layout: $(BUILD)/layout/comparator_bank.gds
+
+$(BUILD)/layout/comparator_bank.gds: layout/comparator_bank.py $(BANK_SOURCES)
+	@mkdir -p $(BUILD)/layout
+	BANK_ROOT=$(CURDIR) BANK_GDS=$@ KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/comparator_bank.py
+
+layout-png: $(BUILD)/layout/comparator_bank.gds layout/render.py
+	BANK_ROOT=$(CURDIR) BANK_GDS=$< BANK_PNG=doc/comparator_bank.png KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/render.py
 
 test:
 	$(PYTHON) -m pytest -q tests

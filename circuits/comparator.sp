@@ -3,6 +3,7 @@
 .subckt comparator INP INN TAIL NBIAS OUT VDD VSS
 
 * input pair
+* Each device is drawn as two halves of two fingers, placed ABBA about a common centroid.
 XM1 LEFT INP TAIL VSS sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 16 um2 for 1.4 mV sigma, weak inversion at 10 uA for the highest gm
 XM2 RIGHT INN TAIL VSS sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ same as XM1
 

@@ -430,6 +430,14 @@ for (column, band), items in column_items.items():
 
 # Tracks: one per net per channel, packed into rows by the left-edge rule; a Metal4 riser joins a net's channels
 PITCH = 560
+SUPPLIES = {"VDD", "VSS", "VMAX1", "VMAX2", "VMAX3", "VMAX4"}
+WIDE_PITCH = 1500
+
+
+def half_width(net):
+    return 500 if net in SUPPLIES else 130
+
+
 nets_channels = {}
 for band, pins in pins_by_channel.items():
     for net, px, py in pins:
@@ -449,16 +457,16 @@ for net in sorted(nets_channels, key=lambda name: (-len(nets_channels[name]), na
     while True:
         found = None
         for candidate in (want + step, want - step):
-            clash = any(abs(candidate - other_x) < PITCH and not (high < other_low or low > other_high)
-                        for other_x, other_low, other_high in occupied)
+            clash = any(abs(candidate - other_x) < half_width(net) + other_half + 300 and not (high < other_low or low > other_high)
+                        for other_x, other_half, other_low, other_high in occupied)
             if not clash and candidate > 0:
                 found = candidate
                 break
         if found is not None:
             break
-        step += PITCH
+        step += PITCH // 2
     riser_x[net] = found
-    occupied.append((found, low, high))
+    occupied.append((found, half_width(net), low, high))
 
 rows = {}
 for band in BANDS:
@@ -470,9 +478,13 @@ for band in BANDS:
         if net in riser_x:
             low, high = spans[net]
             spans[net] = (min(low, riser_x[net]), max(high, riser_x[net]))
-    packed = []
+    # Give each supply a wide row of its own at the bottom of the channel
+    packed = [[(net, low - 600, high + 600)] for net, (low, high) in sorted(spans.items()) if net in SUPPLIES]
+    wide_rows = len(packed)
     for net, (low, high) in sorted(spans.items(), key=lambda pair: (pair[1][0], pair[0])):
-        for row in packed:
+        if net in SUPPLIES:
+            continue
+        for row in packed[wide_rows:]:
             if row[-1][2] + 500 < low - 250:
                 row.append((net, low - 250, high + 250))
                 break
@@ -486,10 +498,12 @@ y = 0
 for band in BANDS:
     band_y[band] = y
     y += band_heights[band] + 1500
-    for index, row in enumerate(rows[band]):
+    for row in rows[band]:
+        pitch = WIDE_PITCH if row[0][0] in SUPPLIES else PITCH
         for net, low, high in row:
-            track_y[band, net] = (y + index * PITCH + PITCH // 2, low, high)
-    y += len(rows[band]) * PITCH + 1500
+            track_y[band, net] = (y + pitch // 2, low, high)
+        y += pitch
+    y += 1500
 total_height = y
 
 # Place the kit's cells and their local shapes
@@ -530,7 +544,7 @@ for band in BANDS:
 for (band, net), (ty, low, high) in track_y.items():
     if high - low < 700:
         low, high = (low + high) // 2 - 350, (low + high) // 2 + 350
-    box("Metal3", low, ty - 130, high, ty + 130)
+    box("Metal3", low, ty - half_width(net), high, ty + half_width(net))
 
 # Risers on Metal4
 for net, rx in riser_x.items():
@@ -538,9 +552,14 @@ for net, rx in riser_x.items():
     low, high = min(levels) - 160, max(levels) + 160
     if high - low < 700:
         low, high = (low + high) // 2 - 350, (low + high) // 2 + 350
-    box("Metal4", rx - 130, low, rx + 130, high)
+    box("Metal4", rx - half_width(net), low - half_width(net) + 130, rx + half_width(net), high + half_width(net) - 130)
     for level in levels:
-        square("Via3", rx, level, 95)
+        if net in SUPPLIES:
+            for dx in (-205, 205):
+                for dy in (-205, 205):
+                    square("Via3", rx + dx, level + dy, 95)
+        else:
+            square("Via3", rx, level, 95)
 
 # Label every port
 for port in ports:
