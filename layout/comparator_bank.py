@@ -279,19 +279,44 @@ COLUMNS = [
     ("monitor", ["xmonitor"]),
     ("shifters", ["xls1", "xls2", "xls3", "xls4", "xlsa2", "xlsa3", "xlsa4"]),
 ]
-BANDS = ["caps", "hv_pmos", "hv_nmos", "nmos", "pmos", "resistors"]
-BAND_OF = {"cap_cmim": "caps", "sg13_hv_pmos": "hv_pmos", "sg13_hv_nmos": "hv_nmos", "sg13_lv_nmos": "nmos",
-           "sg13_lv_pmos": "pmos", "rppd": "resistors"}
+BANDS = ["hv_pmos", "hv_nmos", "nmos", "pmos", "passives"]
+BAND_OF = {"cap_cmim": "passives", "sg13_hv_pmos": "hv_pmos", "sg13_hv_nmos": "hv_nmos", "sg13_lv_nmos": "nmos",
+           "sg13_lv_pmos": "pmos", "rppd": "passives"}
 LADDER_ORDER = ["xrdt", "xr10", "xr8", "xr6", "xr4", "xr2", "xr1", "xr3", "xr5", "xr7", "xr9", "xrdb"]
 PAIRS = {"xm1", "xm2"}
 
 
 def band_devices(blocks, band):
     chosen = [device for device in devices if device.block in blocks and BAND_OF[device.model] == band]
-    if band == "resistors" and "xladder" in blocks:
+    if band == "passives" and "xladder" in blocks:
         ladder = {device.name.split("/")[1]: device for device in chosen if device.block == "xladder"}
-        chosen = [ladder[name] for name in LADDER_ORDER] + [device for device in chosen if device.block != "xladder"]
+        chosen = [ladder[name] for name in LADDER_ORDER] + [device for device in chosen if device.name.split("/")[1] not in LADDER_ORDER]
     return chosen
+
+
+class Stack(Placed):
+    """Elements piled up in one place, each level shifted right so that the vias below pass beside those above."""
+
+    def __init__(self, members):
+        self.members = members
+        pins = [(net, dx + px, dy + py) for member, dx, dy in members for net, px, py in member.pins]
+        super().__init__("stack", None, min(dx + member.left for member, dx, dy in members),
+                         max(dx + member.right for member, dx, dy in members),
+                         max(dy + member.top_edge for member, dx, dy in members), pins)
+
+
+def stacks(items, limit):
+    # Pile elements up to the given height (nm)
+    result, members, height = [], [], 0
+    for item in items:
+        if members and height + item.top_edge + 1100 > limit:
+            result.append(Stack(members))
+            members, height = [], 0
+        members.append((item, 1200 * len(members), height))
+        height += item.top_edge + 1100
+    if members:
+        result.append(Stack(members))
+    return result
 
 
 def with_taps(items, make_tap):
@@ -333,10 +358,15 @@ def elements_for(blocks, band):
                 item.group = well
             items += group
         return items
-    if band == "resistors":
-        return [resistor(device) for device in chosen]
-    if band == "caps":
-        return [capacitor(device) for device in chosen]
+    if band == "passives":
+        resistors = [resistor(device) for device in chosen if device.model == "rppd"]
+        capacitors = [capacitor(device) for device in chosen if device.model == "cap_cmim"]
+        # Pile up the short resistors whose ends are both at the bottom
+        low = [item for item in resistors if not item.rotate and item.top_edge < 30000
+               and all(py < 1000 for _net, _px, py in item.pins)]
+        straight = [item for item in resistors if not item.rotate and item not in low]
+        return (straight + stacks(low, 60000) + stacks([item for item in resistors if item.rotate], 6000)
+                + stacks(capacitors, 84000))
     return []
 
 
@@ -364,6 +394,7 @@ for column, _blocks in COLUMNS:
             item.x = x + cursor - item.left
             cursor += item.right - item.left
         widest = max(widest, cursor)
+    log(f"column {column}: {widest / 1000:.1f} um")
     x += widest + 3000
 total_width = x
 
@@ -445,7 +476,13 @@ for band, pins in pins_by_channel.items():
 
 port_set = set(ports)
 riser_x = {}
-occupied = []
+
+# Keep risers that cross the passives clear of the capacitor via stacks
+passives = BANDS.index("passives")
+occupied = [(item.x + dx + px, 300, passives, passives)
+            for column, _blocks in COLUMNS for item in column_items[column, "passives"] if isinstance(item, Stack)
+            for member, dx, dy in item.members if member.name.split("/")[-1].startswith("xc")
+            for net, px, py in member.pins]
 for net in sorted(nets_channels, key=lambda name: (-len(nets_channels[name]), name)):
     channels = nets_channels[net]
     if len(channels) < 2 and net not in port_set:
@@ -507,18 +544,27 @@ for band in BANDS:
 total_height = y
 
 # Place the kit's cells and their local shapes
+def place(item):
+    if isinstance(item, Stack):
+        for member, dx, dy in item.members:
+            member.x, member.y = item.x + dx, item.y + dy
+            place(member)
+        return
+    if item.cell is not None:
+        if item.rotate:
+            frame = item.frame
+            transform = pya.Trans(pya.Trans.R90, item.x + frame.top, item.y - frame.left)
+        else:
+            transform = pya.Trans(pya.Trans.R0, item.x, item.y)
+        top.insert(pya.CellInstArray(item.cell.cell_index(), transform))
+    if item.draw:
+        item.draw(item.x, item.y)
+
+
 for (column, band), items in column_items.items():
     for item in items:
         item.y = band_y[band] + BASE.get(band, 0)
-        if item.cell is not None:
-            if item.rotate:
-                frame = item.frame
-                transform = pya.Trans(pya.Trans.R90, item.x + frame.top, item.y - frame.left)
-            else:
-                transform = pya.Trans(pya.Trans.R0, item.x, item.y)
-            top.insert(pya.CellInstArray(item.cell.cell_index(), transform))
-        if item.draw:
-            item.draw(item.x, item.y)
+        place(item)
 
 # Draw the wells and the thick oxide
 for band, x0, y0, x1, y1 in wells:
