@@ -279,8 +279,8 @@ COLUMNS = [
     ("monitor", ["xmonitor"]),
     ("shifters", ["xls1", "xls2", "xls3", "xls4", "xlsa2", "xlsa3", "xlsa4"]),
 ]
-BANDS = ["hv_pmos", "hv_nmos", "nmos", "pmos", "passives"]
-BAND_OF = {"cap_cmim": "passives", "sg13_hv_pmos": "hv_pmos", "sg13_hv_nmos": "hv_nmos", "sg13_lv_nmos": "nmos",
+BANDS = ["nmos", "pmos", "passives"]
+BAND_OF = {"cap_cmim": "passives", "sg13_hv_pmos": "pmos", "sg13_hv_nmos": "nmos", "sg13_lv_nmos": "nmos",
            "sg13_lv_pmos": "pmos", "rppd": "passives"}
 LADDER_ORDER = ["xrdt", "xr10", "xr8", "xr6", "xr4", "xr2", "xr1", "xr3", "xr5", "xr7", "xr9", "xrdb"]
 PAIRS = {"xm1", "xm2"}
@@ -335,8 +335,10 @@ def with_taps(items, make_tap):
 
 def elements_for(blocks, band):
     chosen = band_devices(blocks, band)
-    if band in ("nmos", "hv_nmos"):
+    if band == "nmos":
         items = []
+        thick = [device for device in chosen if device.model.startswith("sg13_hv")]
+        chosen = [device for device in chosen if device not in thick]
         pair = [device for device in chosen if device.name.split("/")[-1] in PAIRS and device.block.startswith("xcmp")]
         if pair:
             # Common-centroid input pair, ABBA from two halves of each device
@@ -346,16 +348,24 @@ def elements_for(blocks, band):
                 items.append(mos(device, width, int(device.params["ng"]) // 2))
             chosen = [device for device in chosen if device not in pair]
         items += [mos(device) for device in chosen]
-        return with_taps(items, lambda: ptap("VSS")) if items else []
-    if band in ("pmos", "hv_pmos"):
+        items = with_taps(items, lambda: ptap("VSS")) if items else []
+        # Thick-oxide pull-downs after the core devices, under one ThickGateOx region
+        if thick:
+            thick_items = with_taps([mos(device) for device in thick], lambda: ptap("VSS"))
+            for item in thick_items:
+                item.thick = True
+            items += thick_items
+        return items
+    if band == "pmos":
         groups = {}
         for device in chosen:
             groups.setdefault(device.nodes[3], []).append(device)
         items = []
         for well, members in groups.items():
-            group = with_taps([mos(device) for device in members], lambda: ntap(well, WELL_MARGIN[band]))
+            thick = members[0].model.startswith("sg13_hv")
+            group = with_taps([mos(device) for device in members], lambda: ntap(well, 0))
             for item in group:
-                item.group = well
+                item.group, item.thick = well, thick
             items += group
         return items
     if band == "passives":
@@ -370,14 +380,12 @@ def elements_for(blocks, band):
     return []
 
 
-WELL_MARGIN = {"pmos": 310, "hv_pmos": 620}
 column_items = {}
 for column, blocks in COLUMNS:
     for band in BANDS:
         column_items[column, band] = elements_for(blocks, band)
 
 # Lay out each band left to right, each column starting where the widest band of the one before ended
-WELL_GAP = {"pmos": 2200, "hv_pmos": 5000}
 column_x = {}
 x = 0
 for column, _blocks in COLUMNS:
@@ -385,12 +393,16 @@ for column, _blocks in COLUMNS:
     widest = 0
     for band in BANDS:
         cursor = 0
-        previous_group = None
+        previous = None
         for item in column_items[column, band]:
-            group = getattr(item, "group", None)
-            if band in WELL_GAP and group != previous_group and previous_group is not None:
-                cursor += WELL_GAP[band]
-            previous_group = group
+            # Space wells of different nets, and thick oxide from the core devices
+            thick = getattr(item, "thick", False)
+            if previous is not None:
+                if thick != getattr(previous, "thick", False):
+                    cursor += 5000
+                elif getattr(item, "group", None) != getattr(previous, "group", None):
+                    cursor += 5000 if thick else 2200
+            previous = item
             item.x = x + cursor - item.left
             cursor += item.right - item.left
         widest = max(widest, cursor)
@@ -399,7 +411,7 @@ for column, _blocks in COLUMNS:
 total_width = x
 
 # Wells and thick oxide over each group of PMOS devices, guard rings round the VMAX wells
-BASE = {"hv_pmos": 2600}
+BASE = {"pmos": 2600}
 RING = 600
 
 
@@ -434,17 +446,18 @@ def ring_item(x0, y0, x1, y1):
 
 wells = []
 for column, _blocks in COLUMNS:
-    for band in ("pmos", "hv_pmos"):
+    for band in ("pmos",):
         groups = {}
         for item in column_items[column, band]:
             groups.setdefault(item.group, []).append(item)
         for group, members in groups.items():
-            margin = WELL_MARGIN[band]
+            thick = members[0].thick
+            margin = 620 if thick else 310
             cores = [core(item) for item in members]
             x0, x1 = min(c[0] for c in cores) - margin, max(c[2] for c in cores) + margin
             y0, y1 = min(c[1] for c in cores) - margin, max(c[3] for c in cores) + margin
-            wells.append((band, x0, y0, x1, y1))
-            if band == "hv_pmos":
+            wells.append((band, thick, x0, y0, x1, y1))
+            if thick:
                 ring = ring_item(x0 - 1500, y0 - 1500, x1 + 1500, y1 + 1500)
                 column_items[column, band].append(ring)
 
@@ -567,16 +580,16 @@ for (column, band), items in column_items.items():
         place(item)
 
 # Draw the wells and the thick oxide
-for band, x0, y0, x1, y1 in wells:
+for band, thick, x0, y0, x1, y1 in wells:
     base = band_y[band] + BASE.get(band, 0)
     box("NWell", x0, base + y0, x1, base + y1)
-    if band == "hv_pmos":
+    if thick:
         box("ThickGateOx", x0, base + y0, x1, base + y1)
 for column, _blocks in COLUMNS:
-    members = [item for item in column_items[column, "hv_nmos"]]
+    members = [item for item in column_items[column, "nmos"] if getattr(item, "thick", False)]
     if members:
-        box("ThickGateOx", min(item.x + item.left for item in members), band_y["hv_nmos"] - 700,
-            max(item.x + item.right for item in members), band_y["hv_nmos"] + band_heights["hv_nmos"] + 300)
+        box("ThickGateOx", min(item.x + item.left for item in members), band_y["nmos"] - 700,
+            max(item.x + item.right for item in members), band_y["nmos"] + max(item.top_edge for item in members) + 300)
 
 # Stubs on Metal2 from every pin up to its track
 for band in BANDS:

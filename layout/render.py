@@ -30,5 +30,5 @@ while not layers.at_end():
         view.set_layer_properties(layers, node)
     layers.next()
 
-view.save_image(PNG, 1600, 560)
+view.save_image(PNG, 1600, 420)
 print(f"render: wrote {PNG}", flush=True)
