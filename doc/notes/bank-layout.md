@@ -4,20 +4,17 @@
 
 The comparator bank is drawn as one flat cell, comparator_bank, by layout/comparator_bank.py. The script reads the bank's schematic (circuits/comparator_bank.sp and the five block files under it), so every device is drawn from the kit's PCell (library SG13_dev) with the width, length, finger count and resistor bends of its schematic line. A size changed in the schematic is therefore changed in the drawing at the next `make layout`, and LVS holds the two together.
 
-Devices are placed in six horizontal bands, from the bottom:
+Devices are placed in three horizontal bands, from the bottom:
 
 | Band | Contents |
 |---|---|
-| caps | every cap_cmim (ladder taps, comparator shift capacitors, rail monitor compensation and hysteresis filters) |
-| hv_pmos | level shifter latch PMOS, one n-well for each VMAXn domain, each inside a p+ guard ring on VSS |
-| hv_nmos | level shifter pull-downs under one ThickGateOx region |
-| nmos | bias mirror, comparator NMOS, rail monitor NMOS, level shifter input inverters |
-| pmos | sg13_lv PMOS on VDD wells, and each comparator's two shift devices in wells of their own |
-| resistors | the ladder and the rail monitor dividers |
+| nmos | bias mirror, comparator and rail monitor NMOS, and the level shifters' input inverters, then their thick-oxide pull-downs under one ThickGateOx region |
+| pmos | sg13_lv PMOS on VDD wells, each comparator's two shift devices in wells of their own, and the level shifter latch PMOS in one n-well for each VMAXn domain, each inside a p+ guard ring on VSS |
+| passives | the ladder, the rail monitor dividers and every cap_cmim, the smaller parts piled up in short stacks |
 
-Each block keeps to its own column across the bands (ladder and bias, the three comparators, the rail monitor, the seven level shifters), so most of its nets stay inside the column. The input pair of each comparator is drawn as two halves of each device, placed ABBA about a common centroid. The ten ladder units sit side by side with the dummy units at both ends, in the order R10, R8, R6, R4, R2, R1, R3, R5, R7, R9, which places the three units that set the upper taps in the middle.
+Each block keeps to its own column across the bands (ladder and bias, the three comparators, the rail monitor, the seven level shifters), so most of its nets stay inside the column. The thick-oxide devices sit at least 5 um from the core devices of the same column, and each guard ring separates a VMAXn well from the 1.2 V devices beside it. The input pair of each comparator is drawn as two halves of each device, placed ABBA about a common centroid. The ten ladder units sit side by side with the dummy units at both ends, in the order R10, R8, R6, R4, R2, R1, R3, R5, R7, R9, which places the three units that set the upper taps in the middle.
 
-Every pin (a source or drain finger, a gate contact, a tap, a resistor end or a capacitor plate) is brought up on its own Metal2 column into the routing channel just above its band. There it lands on a Metal3 track of its net. Tracks of short nets share rows, and a net that appears in more than one channel, or is a port, gets one Metal4 riser that joins its tracks. VDD, VSS and VMAX1 to VMAX4 use 1 um tracks and risers. Every port is labelled on its Metal4 riser. Gate fingers are joined by a poly bar above the active area, and the contact sits at the left end of the bar. Taps are placed so that no active area lies more than 12 um from one.
+Every pin (a source or drain finger, a gate contact, a tap, a resistor end or a capacitor plate) is brought up on its own Metal2 column into the routing channel just above its band. There it lands on a Metal3 track of its net. Tracks of short nets share rows, and a net that appears in more than one channel, or is a port, gets one Metal4 riser that joins its tracks. VDD, VSS and VMAX1 to VMAX4 use 1 um tracks and risers. Every port is labelled on its Metal4 riser. In a pile of passives each level is shifted 1.2 um to the right, so the vias of the parts below pass beside those above, and no riser runs under a capacitor's via stack. Gate fingers are joined by a poly bar above the active area, and the contact sits at the left end of the bar. Taps are placed so that no active area lies more than 12 um from one.
 
 ## Building and checking
 
@@ -34,10 +31,31 @@ Every pin (a source or drain finger, a gate contact, a tap, a resistor end or a 
 |---|---|---|
 | DRC errors (kit deck, density and antenna rules not run) | 0 | `signoff run signoff/comparator_bank.toml --only drc,lvs` |
 | LVS | match | same run |
-| Cell size | 537.9 um by 197.5 um (105010 um2) | `make layout` and the same run |
-| Extracted wiring capacitance, all nets | 2.72 pF | `signoff run signoff/comparator_bank.toml --only pex` |
+| Cell size | 570.7 um by 141.9 um (79998 um2) | `make layout` and the same run |
+| Extracted wiring capacitance, all nets | 3.24 pF | `signoff run signoff/comparator_bank.toml --only pex` |
 
-The wiring figure is the sum over every net, most of it on VSS (1.6 pF). The comparator output nets (T1 to T3) carry about 7 fF, and each comparator's LEFT and GATEL nodes about 45 fF beside their 1 pF capacitors.
+The wiring figure is the sum over every net, most of it on VSS (1.7 pF). The comparator output nets (T1 to T3) carry about 10 fF, and each comparator's LEFT and GATEL nodes 67 to 77 fF beside their 1 pF capacitors.
+
+## Extracted bank in simulation
+
+The threshold bench of signoff/comparator_bank.toml simulates the extracted bank alone, with 30 fixed-seed mismatch samples at each corner (`signoff sim signoff/comparator_bank.toml threshold --corner CORNER`). The error is 3 sigma about the mean at the hysteresis midpoint, against 15 mV.
+
+| Corner | 0.70 V comparator | 0.80 V comparator | 0.90 V comparator |
+|---|---|---|---|
+| tt | -7.6 mV | -7.1 mV | -6.7 mV |
+| ss_cold | -6.8 mV | -6.1 mV | -5.9 mV |
+| ff_hot | -8.5 mV | -8.2 mV | -7.7 mV |
+
+Without mismatch at tt the extracted bank reads -1.6 to -1.7 mV of error and 12.6 to 13.2 mV of hysteresis on the bench's 0.25 mV/ns ramp, against 8.8 to 9.3 mV on the schematic. The wiring capacitance slows regeneration on the slow ramp, so the trips move out.
+
+In signoff/ortdss.toml the bank is a leaf with its layout, so the whole-circuit benches simulate the extracted bank. The 2 us record (`signoff sim signoff/ortdss.toml record --corner CORNER`) gave:
+
+| Corner | Sequence errors | Settling | Dip | Efficiency | Forward bias |
+|---|---|---|---|---|---|
+| tt | 0 | 19.3 ns | 109 mV | 96.3% | 310 mV |
+| ss_cold | 0 | 18.3 ns | 87 mV | 96.2% | 295 mV |
+
+The forward bias figure belongs to the power path and its own open row.
 
 ## DRC failures of the first drawing
 
@@ -51,6 +69,19 @@ The first drawing failed six rules. These runs of `signoff run signoff/comparato
 | LU.a, LU.b | One tap for each group of four devices left the wide bias mirror and long PMOS rows more than 20 um from a tap | A tap whenever 12 um of devices have been placed since the last one |
 
 After these fixes the drawing passed DRC and matched in LVS at the first LVS run.
+
+## Compaction
+
+The first drawing that passed DRC and LVS had six bands (capacitors, thick-oxide PMOS and NMOS, core NMOS and PMOS, resistors) and measured 537.9 um by 197.5 um. The capacitors then moved into the resistor band, and the thick-oxide devices into the core bands, which brought the cell to its present size. These runs of `signoff run signoff/comparator_bank.toml --only drc,lvs` checked each step:
+
+| Step | DRC | LVS | Size |
+|---|---|---|---|
+| Six bands | 0 errors | match | 537.9 um by 197.5 um |
+| Capacitors among the resistors | 0 errors | 14 capacitors against 17, every ladder tap capacitor missing | 507.4 um by 167.9 um |
+| The same, ladder capacitors restored | 0 errors | match | 545.0 um by 168.5 um |
+| Thick-oxide devices in the core bands | 0 errors | match | 570.7 um by 141.9 um |
+
+The LVS failure was in the script. It reordered the ladder's resistors into their interleaved order and kept only the resistors of the ladder block, so its three capacitors were dropped. LVS reported "cap_cmim: 14 in the layout, 17 in the schematic" with VSS lacking three bottom plates. The reordering now keeps every other device of the block.
 
 ## Planted fault
 
