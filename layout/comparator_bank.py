@@ -90,8 +90,11 @@ LAYERS = {
 LAYER = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
 
+canvas = [top]
+
+
 def box(layer, x0, y0, x1, y1):
-    top.shapes(LAYER[layer]).insert(pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    canvas[0].shapes(LAYER[layer]).insert(pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
 def square(layer, x, y, half):
@@ -280,6 +283,9 @@ COLUMNS = [
     ("shifters", ["xls1", "xls2", "xls3", "xls4", "xlsa2", "xlsa3", "xlsa4"]),
 ]
 BANDS = ["nmos", "pmos", "passives"]
+# The PMOS and passive bands are drawn upside down, so their pins face the channel below them and the
+# NMOS and PMOS rows share one channel.
+FLIPPED = {"pmos", "passives"}
 BAND_OF = {"cap_cmim": "passives", "sg13_hv_pmos": "pmos", "sg13_hv_nmos": "nmos", "sg13_lv_nmos": "nmos",
            "sg13_lv_pmos": "pmos", "rppd": "passives"}
 LADDER_ORDER = ["xrdt", "xr10", "xr8", "xr6", "xr4", "xr2", "xr1", "xr3", "xr5", "xr7", "xr9", "xrdb"]
@@ -415,11 +421,19 @@ BASE = {"pmos": 2600}
 RING = 600
 
 
+# Align every element to the channel side of its band, so its vias reach the tracks by short wires
+content = {band: max([item.top_edge for column, _ in COLUMNS for item in column_items[column, band]] + [0])
+           for band in BANDS}
+for (column, band), items in column_items.items():
+    for item in items:
+        item.lift = content[band] - item.top_edge
+
+
 def core(item):
     if item.cell is None:
-        return (item.x, 0, item.x + 1000, 1000)
+        return (item.x, item.lift, item.x + 1000, item.lift + 1000)
     active = max(cell_boxes(item.cell, "Activ"), key=lambda found: found.area())
-    return (item.x + active.left, active.bottom, item.x + active.right, active.top)
+    return (item.x + active.left, item.lift + active.bottom, item.x + active.right, item.lift + active.top)
 
 
 def ring_item(x0, y0, x1, y1):
@@ -441,6 +455,7 @@ def ring_item(x0, y0, x1, y1):
         via1(pin_x, y + pin_y)
 
     placed = Placed("ring", None, 0, 0, y1 + 600, [("VSS", pin_x, pin_y)], draw)
+    placed.lift = 0
     return placed
 
 
@@ -462,7 +477,8 @@ for column, _blocks in COLUMNS:
                 column_items[column, band].append(ring)
 
 # Stack bands and channels from the bottom, channel k above band k
-band_heights = {band: BASE.get(band, 0) + max([item.top_edge for column, _ in COLUMNS for item in column_items[column, band]] + [0])
+band_heights = {band: BASE.get(band, 0) + max([item.lift + item.top_edge for column, _ in COLUMNS
+                                              for item in column_items[column, band]] + [0])
                 for band in BANDS}
 
 # Pins and nets
@@ -470,7 +486,7 @@ pins_by_channel = {}
 for (column, band), items in column_items.items():
     for item in items:
         for net, px, py in item.pins:
-            pins_by_channel.setdefault(band, []).append((net, item.x + px, BASE.get(band, 0) + py))
+            pins_by_channel.setdefault(band, []).append((net, item.x + px, BASE.get(band, 0) + item.lift + py))
 
 # Tracks: one per net per channel, packed into rows by the left-edge rule; a Metal4 riser joins a net's channels
 PITCH = 560
@@ -543,18 +559,34 @@ for band in BANDS:
     rows[band] = packed
     log(f"band {band}: {len(pins_by_channel.get(band, []))} pins, {len(spans)} nets in {len(packed)} rows")
 
-band_y, track_y = {}, {}
-y = 0
-for band in BANDS:
-    band_y[band] = y
-    y += band_heights[band] + 1500
+def stack_rows(band, y):
     for row in rows[band]:
         pitch = WIDE_PITCH if row[0][0] in SUPPLIES else PITCH
         for net, low, high in row:
             track_y[band, net] = (y + pitch // 2, low, high)
         y += pitch
-    y += 1500
+    return y
+
+
+# Stack from the bottom: NMOS band, its tracks, the PMOS tracks, the PMOS band, the passive tracks, the passives
+band_origin, track_y = {}, {}
+y = 0
+band_origin["nmos"] = y + 1000
+y += 1000 + band_heights["nmos"] + 1500
+y = stack_rows("nmos", y)
+y = stack_rows("pmos", y)
+y += 1500
+band_origin["pmos"] = y + band_heights["pmos"]
+y = band_origin["pmos"] + 1000 + 1500
+y = stack_rows("passives", y)
+y += 1500
+band_origin["passives"] = y + band_heights["passives"]
+y = band_origin["passives"] + 1000
 total_height = y
+
+
+def absolute_y(band, local_y):
+    return band_origin[band] - local_y if band in FLIPPED else band_origin[band] + local_y
 
 # Place the kit's cells and their local shapes
 def place(item):
@@ -569,34 +601,44 @@ def place(item):
             transform = pya.Trans(pya.Trans.R90, item.x + frame.top, item.y - frame.left)
         else:
             transform = pya.Trans(pya.Trans.R0, item.x, item.y)
-        top.insert(pya.CellInstArray(item.cell.cell_index(), transform))
+        canvas[0].insert(pya.CellInstArray(item.cell.cell_index(), transform))
     if item.draw:
         item.draw(item.x, item.y)
 
 
+band_cells = {band: layout.create_cell(f"{TOP}_{band}") for band in BANDS}
 for (column, band), items in column_items.items():
+    canvas[0] = band_cells[band]
     for item in items:
-        item.y = band_y[band] + BASE.get(band, 0)
+        item.y = BASE.get(band, 0) + item.lift
         place(item)
 
 # Draw the wells and the thick oxide
 for band, thick, x0, y0, x1, y1 in wells:
-    base = band_y[band] + BASE.get(band, 0)
+    canvas[0] = band_cells[band]
+    base = BASE.get(band, 0)
     box("NWell", x0, base + y0, x1, base + y1)
     if thick:
         box("ThickGateOx", x0, base + y0, x1, base + y1)
+canvas[0] = band_cells["nmos"]
 for column, _blocks in COLUMNS:
     members = [item for item in column_items[column, "nmos"] if getattr(item, "thick", False)]
     if members:
-        box("ThickGateOx", min(item.x + item.left for item in members), band_y["nmos"] - 700,
-            max(item.x + item.right for item in members), band_y["nmos"] + max(item.top_edge for item in members) + 300)
+        box("ThickGateOx", min(item.x + item.left for item in members), min(item.lift for item in members) - 700,
+            max(item.x + item.right for item in members), max(item.lift + item.top_edge for item in members) + 300)
+
+# Put each band in place, the flipped ones mirrored about their origin
+canvas[0] = top
+for band in BANDS:
+    mirror = pya.Trans.M0 if band in FLIPPED else pya.Trans.R0
+    top.insert(pya.CellInstArray(band_cells[band].cell_index(), pya.Trans(mirror, 0, band_origin[band])))
 
 # Stubs on Metal2 from every pin up to its track
 for band in BANDS:
     for net, px, py in pins_by_channel.get(band, []):
         ty, _low, _high = track_y[band, net]
-        pin_y = band_y[band] + py
-        box("Metal2", px - 130, pin_y - 160, px + 130, ty + 160)
+        pin_y = absolute_y(band, py)
+        box("Metal2", px - 130, min(pin_y, ty) - 160, px + 130, max(pin_y, ty) + 160)
         square("Via2", px, ty, 95)
 
 # Tracks on Metal3
