@@ -4,7 +4,7 @@
 
 The comparator bank is drawn as one flat cell, comparator_bank, by layout/comparator_bank.py. The script reads the bank's schematic (circuits/comparator_bank.sp and the five block files under it), so every device is drawn from the kit's PCell (library SG13_dev) with the width, length, finger count and resistor bends of its schematic line. A size changed in the schematic is therefore changed in the drawing at the next `make layout`, and LVS holds the two together.
 
-Devices are placed in three horizontal bands, from the bottom:
+Devices are placed in three horizontal bands, from the bottom. The PMOS and passive bands are drawn upside down, so every band faces a routing channel with its pins, and the NMOS and PMOS rows share one channel.
 
 | Band | Contents |
 |---|---|
@@ -14,7 +14,7 @@ Devices are placed in three horizontal bands, from the bottom:
 
 Each block keeps to its own column across the bands (ladder and bias, the three comparators, the rail monitor, the seven level shifters), so most of its nets stay inside the column. The thick-oxide devices sit at least 5 um from the core devices of the same column, and each guard ring separates a VMAXn well from the 1.2 V devices beside it. The input pair of each comparator is drawn as two halves of each device, placed ABBA about a common centroid. The ten ladder units sit side by side with the dummy units at both ends, in the order R10, R8, R6, R4, R2, R1, R3, R5, R7, R9, which places the three units that set the upper taps in the middle.
 
-Every pin (a source or drain finger, a gate contact, a tap, a resistor end or a capacitor plate) is brought up on its own Metal2 column into the routing channel just above its band. There it lands on a Metal3 track of its net. Tracks of short nets share rows, and a net that appears in more than one channel, or is a port, gets one Metal4 riser that joins its tracks. VDD, VSS and VMAX1 to VMAX4 use 1 um tracks and risers. Every port is labelled on its Metal4 riser. In a pile of passives each level is shifted 1.2 um to the right, so the vias of the parts below pass beside those above, and no riser runs under a capacitor's via stack. Gate fingers are joined by a poly bar above the active area, and the contact sits at the left end of the bar. Taps are placed so that no active area lies more than 12 um from one.
+Every pin (a source or drain finger, a gate contact, a tap, a resistor end or a capacitor plate) is brought out on its own Metal2 column into the channel that its band faces, and every part is aligned to that side of its band. There the pin lands on a Metal3 track of its net. The shared channel holds the NMOS tracks in its lower half and the PMOS tracks in its upper half, so the two sets of Metal2 columns never meet. Tracks of short nets share rows, and a net that has tracks in more than one half channel, or is a port, gets one Metal4 riser that joins them. VDD, VSS and VMAX1 to VMAX4 use 1 um tracks and risers. Every port is labelled on its Metal4 riser. In a pile of passives each level is shifted 1.2 um to the right, so the vias of the parts below pass beside those above, and no riser runs under a capacitor's via stack. Gate fingers are joined by a poly bar on the channel side of the active area, and the contact sits at the left end of the bar. Taps are placed so that no active area lies more than 12 um from one.
 
 ## Building and checking
 
@@ -31,10 +31,10 @@ Every pin (a source or drain finger, a gate contact, a tap, a resistor end or a 
 |---|---|---|
 | DRC errors (kit deck, density and antenna rules not run) | 0 | `signoff run signoff/comparator_bank.toml --only drc,lvs` |
 | LVS | match | same run |
-| Cell size | 570.7 um by 141.9 um (79998 um2) | `make layout` and the same run |
-| Extracted wiring capacitance, all nets | 3.24 pF | `signoff run signoff/comparator_bank.toml --only pex` |
+| Cell size | 570.7 um by 142.1 um (80242 um2) | `make layout` and the same run |
+| Extracted wiring capacitance, all nets | 2.65 pF | `signoff run signoff/comparator_bank.toml --only pex` |
 
-The wiring figure is the sum over every net, most of it on VSS (1.7 pF). The comparator output nets (T1 to T3) carry about 10 fF, and each comparator's LEFT and GATEL nodes 67 to 77 fF beside their 1 pF capacitors.
+The wiring figure is the sum over every net, most of it on VSS (1.4 pF). The comparator output nets (T1 to T3) carry about 5 fF, and each comparator's LEFT, RIGHT, GATEL and GATER nodes 43 to 54 fF beside their 1 pF capacitors.
 
 ## Extracted bank in simulation
 
@@ -42,18 +42,19 @@ The threshold bench of signoff/comparator_bank.toml simulates the extracted bank
 
 | Corner | 0.70 V comparator | 0.80 V comparator | 0.90 V comparator |
 |---|---|---|---|
-| tt | -7.6 mV | -7.1 mV | -6.7 mV |
-| ss_cold | -6.8 mV | -6.1 mV | -5.9 mV |
-| ff_hot | -8.5 mV | -8.2 mV | -7.7 mV |
+| tt | -6.7 mV | -7.0 mV | -7.5 mV |
+| ss_cold | -5.9 mV | -6.3 mV | -6.6 mV |
+| ff_hot | -7.7 mV | -8.0 mV | -8.5 mV |
 
-Without mismatch at tt the extracted bank reads -1.6 to -1.7 mV of error and 12.6 to 13.2 mV of hysteresis on the bench's 0.25 mV/ns ramp, against 8.8 to 9.3 mV on the schematic. The wiring capacitance slows regeneration on the slow ramp, so the trips move out.
+The mean error is -1.0 to -2.5 mV and the sigma 1.65 to 2.0 mV. The hysteresis on the bench's 0.25 mV/ns ramp is 11.2 to 14.8 mV over the samples and corners, against 8.4 to 10.8 mV on the schematic without mismatch, because the wiring capacitance slows regeneration on the slow ramp.
 
 In signoff/ortdss.toml the bank is a leaf with its layout, so the whole-circuit benches simulate the extracted bank. The 2 us record (`signoff sim signoff/ortdss.toml record --corner CORNER`) gave:
 
 | Corner | Sequence errors | Settling | Dip | Efficiency | Forward bias |
 |---|---|---|---|---|---|
-| tt | 0 | 19.3 ns | 109 mV | 96.3% | 310 mV |
-| ss_cold | 0 | 18.3 ns | 87 mV | 96.2% | 295 mV |
+| tt | 0 | 19.4 ns | 102 mV | 96.3% | 310 mV |
+| ss_hot | 0 | 24.9 ns | 125 mV | 95.5% | 309 mV |
+| ss_cold | 0 | 18.4 ns | 78 mV | 96.2% | 310 mV |
 
 The forward bias figure belongs to the power path and its own open row.
 
@@ -80,8 +81,31 @@ The first drawing that passed DRC and LVS had six bands (capacitors, thick-oxide
 | Capacitors among the resistors | 0 errors | 14 capacitors against 17, every ladder tap capacitor missing | 507.4 um by 167.9 um |
 | The same, ladder capacitors restored | 0 errors | match | 545.0 um by 168.5 um |
 | Thick-oxide devices in the core bands | 0 errors | match | 570.7 um by 141.9 um |
+| PMOS and passive bands facing down, parts aligned to their channel | 0 errors | match | 570.7 um by 142.1 um |
 
 The LVS failure was in the script. It reordered the ladder's resistors into their interleaved order and kept only the resistors of the ladder block, so its three capacitors were dropped. LVS reported "cap_cmim: 14 in the layout, 17 in the schematic" with VSS lacking three bottom plates. The reordering now keeps every other device of the block.
+
+## Comparator loop wiring
+
+The extracted comparators are slowed mostly by wiring on the four loop nodes of each comparator (LEFT, RIGHT, GATEL and GATER), which load the 1 pF shift capacitors and the load gates. The first compact drawing put the capacitors in the passive band with their pins 64 um from the channel, and the record bench at tt then settled in 23.5 ns against 19.3 ns for the six-band drawing. These private runs of the bank alone located the cause. ENV crosses each threshold at 0.5 mV/ns at tt, and the delay is taken from the designed trip level to a full logic edge of the 0.70 V comparator.
+
+| Drawing | LEFT wiring | GATEL wiring | Rising delay | Falling delay |
+|---|---|---|---|---|
+| Six bands, capacitors at the bottom | 47 fF | 43 fF | 8.2 ns | 15.9 ns |
+| Compact, capacitors piled in the passive band | 77 fF | 67 fF | 12.2 ns | 20.6 ns |
+| The same with the wiring of the four loop nodes removed (diagnostic) | 0 | 0 | 4.4 ns | 11.4 ns |
+| PMOS and passive bands facing down | 59 fF | 51 fF | 9.4 ns | 17.3 ns |
+| The same, parts aligned to their channel (kept) | 54 fF | 47 fF | 8.2 ns | 15.9 ns |
+
+The same private deck gives these delays for the kept drawing and for the schematic bank, over the three comparators (0.70, 0.80 and 0.90 V):
+
+| Corner | Rising, schematic | Rising, extracted | Falling, schematic | Falling, extracted |
+|---|---|---|---|---|
+| tt | 1.0 to 2.1 ns | 6.9 to 8.2 ns | 7.5 to 8.5 ns | 14.4 to 15.9 ns |
+| ss_cold | 1.2 to 2.2 ns | 7.0 to 8.3 ns | 5.5 to 6.5 ns | 11.7 to 13.3 ns |
+| ss_hot | | 10.4 to 12.1 ns | | 16.4 to 18.8 ns |
+
+The schematic figures are close to those of the comparator_cm bench (0.4 ns rising and 7.5 ns falling at tt for the 0.90 V comparator). On the extracted bank the comparator exceeds its 10 ns share of the settling budget at every corner, and the whole-circuit record absorbs it (see the table above). A further cut needs the shift capacitors next to the load devices, which this band structure does not allow, or a loop that is less sensitive to the capacitance of its nodes.
 
 ## Planted fault
 
