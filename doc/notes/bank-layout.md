@@ -55,8 +55,10 @@ In signoff/ortdss.toml the bank is a leaf with its layout, so the whole-circuit 
 | tt | 0 | 19.4 ns | 102 mV | 96.3% | 310 mV |
 | ss_hot | 0 | 24.9 ns | 125 mV | 95.5% | 309 mV |
 | ss_cold | 0 | 18.4 ns | 78 mV | 96.2% | 310 mV |
+| ff_hot | 0 | 21.4 ns | 143 mV | 96.3% | 320 mV |
+| ff_cold | 0 | 15.9 ns | 85 mV | 96.9% | 384 mV |
 
-The forward bias figure belongs to the power path and its own open row.
+The forward bias figure belongs to the power path and its own open row. With the extracted bank the threshold rows of signoff/ortdss.toml read the same as the analog configuration at tt, and the quiescent bench reads 0.161 mW at tt.
 
 ## DRC failures of the first drawing
 
