@@ -1,7 +1,6 @@
 # Comparator bank layout
 
 import os
-import sys
 
 import pya
 
@@ -150,7 +149,6 @@ class Placed:
         self.name, self.cell, self.left, self.right, self.top_edge = name, cell, left, right, top_edge
         self.pins, self.draw, self.rotate = pins, draw, rotate
         self.x = self.y = 0
-        self.well = None
 
 
 def mos(device, width=None, fingers=None):
@@ -254,7 +252,7 @@ def ptap(net):
     return Placed("ptap", cell, -400, 1400, 1400, pins, draw)
 
 
-def ntap(net, margin):
+def ntap(net):
     pins = [(net, 500, 500)]
 
     def draw(x, y):
@@ -263,9 +261,7 @@ def ntap(net, margin):
         box("Metal1", x + 80, y + 30, x + 920, y + 970)
         via1(x + 500, y + 500)
 
-    placed = Placed("ntap", None, -400, 1400, 1400, pins, draw)
-    placed.well_margin = margin
-    return placed
+    return Placed("ntap", None, -400, 1400, 1400, pins, draw)
 
 
 # Placement
@@ -369,7 +365,7 @@ def elements_for(blocks, band):
         items = []
         for well, members in groups.items():
             thick = members[0].model.startswith("sg13_hv")
-            group = with_taps([mos(device) for device in members], lambda: ntap(well, 0))
+            group = with_taps([mos(device) for device in members], lambda: ntap(well))
             for item in group:
                 item.group, item.thick = well, thick
             items += group
@@ -392,10 +388,8 @@ for column, blocks in COLUMNS:
         column_items[column, band] = elements_for(blocks, band)
 
 # Lay out each band left to right, each column starting where the widest band of the one before ended
-column_x = {}
 x = 0
 for column, _blocks in COLUMNS:
-    column_x[column] = x
     widest = 0
     for band in BANDS:
         cursor = 0
