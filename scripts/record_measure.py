@@ -39,6 +39,7 @@ class RequiredStep:
     level: int
     accepted: tuple
     size: int
+    taken_after: tuple = ()
 
 
 @dataclass
@@ -184,10 +185,19 @@ def expected_steps(time, env, start=None):
         else:
             clusters.append([crossing])
 
+    # Note the level after every crossing, optional ones included
+    reached = {}
+    running = initial_level
+    for crossing in crossings:
+        running += crossing.delta
+        reached[id(crossing)] = running
+
     # Turn each cluster into one required step
     required = []
     middles = []
     level = initial_level
+    near = schedule.MATCH_NS * NS
+    top = len(schedule.THRESHOLDS_V)
     for cluster in clusters:
         middles += [c.time for c in cluster[:-1]]
         net = sum(c.delta for c in cluster)
@@ -197,10 +207,15 @@ def expected_steps(time, env, start=None):
         when = cluster[-1].time
         active = [c.delta for c in crossings if c.optional and not c.is_return and c.time <= when
                   and (c.partner is None or when < c.partner.time)]
-        accepted = sorted({level + sum(subset) for n in range(len(active) + 1)
-                           for subset in itertools.combinations(active, n)
-                           if 0 <= level + sum(subset) <= len(schedule.THRESHOLDS_V)})
-        required.append(RequiredStep(when, cluster[0].time, level, tuple(accepted), net))
+        accepted = {level + sum(subset) for n in range(len(active) + 1)
+                    for subset in itertools.combinations(active, n)}
+
+        # An optional excursion that opens within the match time, before or after, may be taken too
+        nearby = [c for c in crossings if c.optional and not c.is_return and abs(c.time - when) <= near]
+        accepted |= {reached[id(c)] for c in nearby}
+        accepted = sorted(value for value in accepted if 0 <= value <= top)
+        taken_after = tuple(c.time for c in nearby if c.time > when)
+        required.append(RequiredStep(when, cluster[0].time, level, tuple(accepted), net, taken_after))
     return Expected(crossings, required, initial_level, middles)
 
 
@@ -303,7 +318,8 @@ def settling_times(time, out, levels, expected, measured, start, end):
             continue
         hit = [m for m in measured if m.new in step.accepted and step.first_time <= m.time <= step.time + match]
         target = levels[hit[-1].new if hit else step.level]
-        later = crossing_times[crossing_times > step.time]
+        # Read on past an optional excursion that the step may take
+        later = crossing_times[(crossing_times > step.time) & ~np.isin(crossing_times, step.taken_after)]
         bound = min(later[0] if later.size else time[-1], time[-1])
         inside = (time >= step.time) & (time <= bound)
         t = np.concatenate(([step.time], time[inside], [bound]))

@@ -81,3 +81,9 @@ def write(path, columns):
     header = " ".join(COLUMNS)
     data = np.column_stack([columns[name] for name in COLUMNS])
     np.savetxt(path, data, header=header, comments="", fmt="%.9e")
+
+
+def overshoot(start, before, peak, after, low_ns=35.0, edge=4.0, back=15.0):
+    """Envelope points of one fast edge that overshoots and settles back after low_ns."""
+    return [(start, before), (start + edge, peak), (start + edge + low_ns, peak),
+            (start + edge + low_ns + back, after)]

@@ -10,10 +10,11 @@ import pytest
 
 import record_measure as rm
 import record_schedule as schedule
-from synthetic import LEVELS, Output, crossing, hold_points, record, staircase, write
+from synthetic import LEVELS, Output, crossing, hold_points, overshoot, record, staircase, write
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+NS = 1e-9
 DELAY = 10.0
 
 # Band values of the base staircase from 400 ns, one every 150 ns
@@ -185,6 +186,96 @@ def test_1_mv_tangent_peak_is_optional(follows):
     assert result["required_steps"] == 11
     assert result["optional_steps"] == 3
     assert result["sequence_errors"] == 0
+
+
+# Multi-level edge that grazes one more trip
+
+def overshoot_case(direction):
+    """Envelope, start time and levels of a fast edge 11 mV past one more trip, back 40 ns later."""
+    if direction == "down":
+        return base_env(overshoot(1900.0, 0.97, 0.684, 0.75) + [(2049.0, 0.75)]), 1900.0, 3, 1, 0
+    return base_env(overshoot(1450.0, 0.60, 0.916, 0.85) + [(1602.0, 0.85)]), 1450.0, 0, 2, 3
+
+
+@pytest.mark.parametrize("direction", ["down", "up"])
+def test_overshoot_crossing_times(direction):
+    env, start, _, _, _ = overshoot_case(direction)
+    expected = rm.expected_steps(*zip(*[(t * NS, v) for t, v in env]), start=80e-9)
+    near = [c for c in expected.crossings if start <= c.time / NS <= start + 100.0]
+    assert [c.optional for c in near] == [False, False, True, True]
+    assert [c.is_return for c in near] == [False, False, False, True]
+    assert near[3].time / NS - near[2].time / NS == pytest.approx(39.9, abs=0.1)
+
+    # The optional crossing follows the required step by 100 mV of a 4 ns edge
+    step = [s for s in expected.required if start <= s.time / NS <= start + 10.0]
+    assert len(step) == 1
+    gap = {"down": 4.0 * 0.1 / 0.286, "up": 4.0 * 0.1 / 0.316}[direction]
+    assert (near[2].time - step[0].time) / NS == pytest.approx(gap, abs=0.01)
+
+
+@pytest.mark.parametrize("direction", ["down", "up"])
+def test_overshoot_step_accepts_both_levels(direction):
+    env, start, old, target, further = overshoot_case(direction)
+    expected = rm.expected_steps(*zip(*[(t * NS, v) for t, v in env]), start=80e-9)
+    step = [s for s in expected.required if start <= s.time / NS <= start + 10.0][0]
+    assert step.level == target
+    assert step.accepted == tuple(sorted((target, further)))
+
+
+def overshoot_output(direction, path):
+    """Base output with the edge's two steps replaced by the moves in path."""
+    _, start, old, _, _ = overshoot_case(direction)
+    skip = (1900.0,) if direction == "down" else (1450.0, 1600.0)
+    reference = base_output(skip=skip)
+    output = Output(0)
+    output.points = [p for p in reference.points if p[0] < start]
+    output.level = old
+    for offset, level in path:
+        output.move(start + offset, level, ramp=3.0)
+    for index, level in enumerate(BASE_LEVELS):
+        edge = 400.0 + 150.0 * index
+        if edge > start and edge not in skip:
+            output.move(edge + DELAY, level)
+    return output
+
+
+@pytest.mark.parametrize("direction, further, target", [("down", 0, 1), ("up", 3, 2)])
+@pytest.mark.parametrize("path, errors", [
+    ("further then back", 0),
+    ("straight to the target", 0),
+    ("one level short", 1),
+])
+def test_overshoot_sequence(direction, further, target, path, errors):
+    short = target + 1 if direction == "down" else target - 1
+    moves = {
+        "further then back": [(10.0, further), (50.0, target)],
+        "straight to the target": [(10.0, target)],
+        "one level short": [(10.0, short)],
+    }[path]
+    env, _, _, _, _ = overshoot_case(direction)
+    result = figures(record(env, overshoot_output(direction, moves)))
+
+    # The up edge merges the base staircase's two up-steps into one
+    assert result["required_steps"] == (11 if direction == "down" else 10)
+    assert result["sequence_errors"] == errors
+
+
+@pytest.mark.parametrize("direction", ["down", "up"])
+def test_overshoot_settles_on_the_further_level(direction):
+    env, start, _, target, further = overshoot_case(direction)
+    output = overshoot_output(direction, [(10.0, further), (50.0, target)])
+    columns = record(env, output)
+    expected = rm.expected_steps(columns["time"], columns["env"], 80e-9)
+    levels = rm.settled_levels(columns["time"], columns["out"])
+    measured = rm.measured_steps(columns["time"], columns["out"], levels, 80e-9)
+    settles = rm.settling_times(columns["time"], columns["out"], levels, expected, measured,
+                                start * NS, (start + 10.0) * NS)
+    assert len(settles) == 1
+
+    # The output enters the band of the further level 3 ns after the move starts at start + 10 ns
+    entered = 10.0 + 3.0 * (1 - 0.05 / abs(LEVELS[further] - LEVELS[3 if direction == "down" else 0]))
+    crossed = settles[0][0].time / NS - start
+    assert settles[0][1] / NS == pytest.approx(entered - crossed, abs=0.02)
 
 
 # Slow crossing
