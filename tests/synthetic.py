@@ -87,3 +87,71 @@ def overshoot(start, before, peak, after, low_ns=35.0, edge=4.0, back=15.0):
     """Envelope points of one fast edge that overshoots and settles back after low_ns."""
     return [(start, before), (start + edge, peak), (start + edge + low_ns, peak),
             (start + edge + low_ns + back, after)]
+
+
+# Power-up record
+
+US = 1e-6
+RAILS = (3.2, 2.4, 2.0, 1.7)
+
+# Rail ramps of every run in us, up then down, as the power-up deck drives them
+RAIL_RAMPS_US = {
+    1: ((35, 45, 65, 75), (115, 125, 205, 215), (255, 265, 285, 295)),
+    2: ((25, 35, 75, 85), (125, 135, 195, 205), (245, 255, 295, 305)),
+    3: ((15, 25, 85, 95), (135, 145, 185, 195), (235, 245, 305, 315)),
+    4: ((5, 15, 95, 105), (145, 155, 175, 185), (225, 235, 315, 325)),
+}
+
+# Switch on spans in us: PG high in each run, with the reset in run 3
+ON_SPANS_US = ((3, 44.2, 66.4), (3, 154.2, 176.4), (1, 264.2, 270.0), (1, 274.0, 286.4))
+PG_SPANS_US = ((44.2, 66.4), (154.2, 176.4), (264.2, 286.4))
+
+
+def pulse(time, spans, rise, fall, delay=0.0):
+    """Unit pulses that start rise ns and end fall ns after each span's edges."""
+    value = np.zeros_like(time)
+    for start, end in spans:
+        t0, t1 = start * US + delay * NS, end * US + delay * NS
+        points = ([t0, t0 + rise * NS, t1, t1 + fall * NS], [0.0, 1.0, 1.0, 0.0])
+        value = np.maximum(value, np.interp(time, *points, left=0.0, right=0.0))
+    return value
+
+
+def powerup_grid(end_us=330.0, extra_us=()):
+    """10 ns grid with 0.1 ns around every switch edge and every extra time."""
+    edges = [t for _, a, b in ON_SPANS_US for t in (a, b)] + list(extra_us)
+    fine = [np.arange(t * US - 20 * NS, t * US + 100 * NS, 0.1 * NS) for t in edges]
+    grid = np.unique(np.concatenate([np.arange(0.0, end_us * US, 10 * NS), [end_us * US]] + fine))
+    return grid[grid <= end_us * US + 1e-15]
+
+
+def powerup_record(end_us=330.0, extra_us=()):
+    """Columns of a healthy power-up record that the power-up measurement reads."""
+    time = powerup_grid(end_us, extra_us)
+    columns = {"time": time, "pg": 1.2 * pulse(time, PG_SPANS_US, 1.0, 1.0)}
+    for n, rail in enumerate(RAILS, start=1):
+        points = [(0.0, 0.0)]
+        for up, top, down, bottom in RAIL_RAMPS_US[n]:
+            points += [(up, 0.0), (top, rail), (down, rail), (bottom, 0.0)]
+        t, v = zip(*points)
+        columns[f"rail{n}"] = np.interp(time, np.array(t) * US, v)
+
+    # Select, then gate 5 ns later, output 2 ns after the gate
+    out = np.zeros_like(time)
+    for n in range(1, 5):
+        spans = [(a, b) for switch, a, b in ON_SPANS_US if switch == n]
+        columns[f"sel{n}"] = 1.2 * pulse(time, spans, 1.0, 1.0)
+        columns[f"on{n}"] = pulse(time, spans, 2.0, 2.0, delay=5.0)
+        columns[f"conducts{n}"] = pulse(time, spans, 2.0, 1.5, delay=5.0)
+        out = np.maximum(out, columns[f"rail{n}"] * pulse(time, spans, 10.0, 50.0, delay=7.0))
+    for n in range(1, 5):
+        columns[f"out{n}"] = out
+        columns[f"well{n}"] = np.maximum(columns[f"rail{n}"], out)
+        columns[f"gate{n}"] = columns[f"well{n}"] * (1.0 - columns.pop(f"on{n}"))
+        columns[f"ids{n}"] = -out / 25.0 * columns.pop(f"conducts{n}")
+    return columns
+
+
+def write_powerup(path, columns, names):
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
