@@ -32,45 +32,51 @@ Vrst RST_S 0 PWL(0 0 2u 0 2.001u {vdd} 105u {vdd} 105.001u 0
 * envelope in band 1, then band 3 for run 3
 Venv ENV_SRC 0 PWL(0 0.75 219u 0.75 219.01u 0.97)
 
-* Force timepoints every 0.5 ns through each supply, PG and RST_N edge. Every stage of the
-* monitor, decoder and power path switches within a few ns there, and a 20 ns step that spans
-* them all fails to converge. The PG windows cover the 90% trip of the last rail up and the
-* 88% trip of the first rail down over the rail tolerance, with the 0.3 us lag of the rail filter.
-.param pace_period=2n
-Vpace1 PACE1 0 PULSE(0 1 0 0.5n 0.5n 0.5n {pace_period} 1300)
-Vpace2 PACE2 0 PULSE(0 1 43.2u 0.5n 0.5n 0.5n {pace_period} 1000)
-Vpace3 PACE3 0 PULSE(0 1 65.4u 0.5n 0.5n 0.5n {pace_period} 1000)
-Vpace4 PACE4 0 PULSE(0 1 104.9u 0.5n 0.5n 0.5n {pace_period} 1500)
-Vpace5 PACE5 0 PULSE(0 1 110u 0.5n 0.5n 0.5n {pace_period} 1300)
-Vpace6 PACE6 0 PULSE(0 1 153.2u 0.5n 0.5n 0.5n {pace_period} 1000)
-Vpace7 PACE7 0 PULSE(0 1 175.4u 0.5n 0.5n 0.5n {pace_period} 1000)
-Vpace8 PACE8 0 PULSE(0 1 214.9u 0.5n 0.5n 0.5n {pace_period} 1500)
-Vpace9 PACE9 0 PULSE(0 1 220u 0.5n 0.5n 0.5n {pace_period} 1300)
-Vpace10 PACE10 0 PULSE(0 1 263.2u 0.5n 0.5n 0.5n {pace_period} 1000)
-Vpace11 PACE11 0 PULSE(0 1 269.95u 0.5n 0.5n 0.5n {pace_period} 150)
-Vpace12 PACE12 0 PULSE(0 1 273.95u 0.5n 0.5n 0.5n {pace_period} 150)
-Vpace13 PACE13 0 PULSE(0 1 285.4u 0.5n 0.5n 0.5n {pace_period} 1000)
-Vpace14 PACE14 0 PULSE(0 1 324.9u 0.5n 0.5n 0.5n {pace_period} 1500)
-Rpace1 PACE1 0 1meg
-Rpace2 PACE2 0 1meg
-Rpace3 PACE3 0 1meg
-Rpace4 PACE4 0 1meg
-Rpace5 PACE5 0 1meg
-Rpace6 PACE6 0 1meg
-Rpace7 PACE7 0 1meg
-Rpace8 PACE8 0 1meg
-Rpace9 PACE9 0 1meg
-Rpace10 PACE10 0 1meg
-Rpace11 PACE11 0 1meg
-Rpace12 PACE12 0 1meg
-Rpace13 PACE13 0 1meg
-Rpace14 PACE14 0 1meg
+* Force a timepoint every 4 ns through each supply and RST_N edge and each trip of the rail
+* monitor. A comparator of the monitor, and at the last trip the decoder and the power path too,
+* switch within a few ns there, and a 20 ns step across the edge fails to converge. Each trip
+* window covers the rail tolerance and the lag of the rail filter. The pulse sources sit in
+* series, and every pulse edge is a breakpoint.
+Vpace1 PACE1 0 PULSE(0 1 0u 4n 4n 4n 16n 150) $ VDD rise and RST_N release
+Vpace2 PACE2 PACE1 PULSE(0 1 13.6u 4n 4n 4n 16n 75) $ VR4 rising trip
+Vpace3 PACE3 PACE2 PULSE(0 1 23.6u 4n 4n 4n 16n 75) $ VR3 rising trip
+Vpace4 PACE4 PACE3 PULSE(0 1 33.6u 4n 4n 4n 16n 75) $ VR2 rising trip
+Vpace5 PACE5 PACE4 PULSE(0 1 43.6u 4n 4n 4n 16n 75) $ VR1 rising trip
+Vpace6 PACE6 PACE5 PULSE(0 1 65.8u 4n 4n 4n 16n 69) $ VR1 falling trip
+Vpace7 PACE7 PACE6 PULSE(0 1 75.8u 4n 4n 4n 16n 69) $ VR2 falling trip
+Vpace8 PACE8 PACE7 PULSE(0 1 85.8u 4n 4n 4n 16n 69) $ VR3 falling trip
+Vpace9 PACE9 PACE8 PULSE(0 1 95.8u 4n 4n 4n 16n 69) $ VR4 falling trip
+Vpace10 PACE10 PACE9 PULSE(0 1 104.9u 4n 4n 4n 16n 144) $ RST_N and VDD fall
+Vpace11 PACE11 PACE10 PULSE(0 1 110u 4n 4n 4n 16n 150) $ VDD rise and RST_N release
+Vpace12 PACE12 PACE11 PULSE(0 1 123.6u 4n 4n 4n 16n 75) $ VR1 rising trip
+Vpace13 PACE13 PACE12 PULSE(0 1 133.6u 4n 4n 4n 16n 75) $ VR2 rising trip
+Vpace14 PACE14 PACE13 PULSE(0 1 143.6u 4n 4n 4n 16n 75) $ VR3 rising trip
+Vpace15 PACE15 PACE14 PULSE(0 1 153.6u 4n 4n 4n 16n 75) $ VR4 rising trip
+Vpace16 PACE16 PACE15 PULSE(0 1 175.8u 4n 4n 4n 16n 69) $ VR4 falling trip
+Vpace17 PACE17 PACE16 PULSE(0 1 185.8u 4n 4n 4n 16n 69) $ VR3 falling trip
+Vpace18 PACE18 PACE17 PULSE(0 1 195.8u 4n 4n 4n 16n 69) $ VR2 falling trip
+Vpace19 PACE19 PACE18 PULSE(0 1 205.8u 4n 4n 4n 16n 69) $ VR1 falling trip
+Vpace20 PACE20 PACE19 PULSE(0 1 214.9u 4n 4n 4n 16n 144) $ RST_N and VDD fall
+Vpace21 PACE21 PACE20 PULSE(0 1 220u 4n 4n 4n 16n 150) $ VDD rise and RST_N release
+Vpace22 PACE22 PACE21 PULSE(0 1 233.6u 4n 4n 4n 16n 75) $ VR4 rising trip
+Vpace23 PACE23 PACE22 PULSE(0 1 243.6u 4n 4n 4n 16n 75) $ VR3 rising trip
+Vpace24 PACE24 PACE23 PULSE(0 1 253.6u 4n 4n 4n 16n 75) $ VR2 rising trip
+Vpace25 PACE25 PACE24 PULSE(0 1 263.6u 4n 4n 4n 16n 75) $ VR1 rising trip
+Vpace26 PACE26 PACE25 PULSE(0 1 269.95u 4n 4n 4n 16n 22) $ RST_N asserted
+Vpace27 PACE27 PACE26 PULSE(0 1 273.95u 4n 4n 4n 16n 22) $ RST_N released
+Vpace28 PACE28 PACE27 PULSE(0 1 285.8u 4n 4n 4n 16n 69) $ VR1 falling trip
+Vpace29 PACE29 PACE28 PULSE(0 1 295.8u 4n 4n 4n 16n 69) $ VR2 falling trip
+Vpace30 PACE30 PACE29 PULSE(0 1 305.8u 4n 4n 4n 16n 69) $ VR3 falling trip
+Vpace31 PACE31 PACE30 PULSE(0 1 315.8u 4n 4n 4n 16n 69) $ VR4 falling trip
+Vpace32 PACE32 PACE31 PULSE(0 1 324.9u 4n 4n 4n 16n 144) $ RST_N and VDD fall
+Rpace PACE32 0 1meg
 
 * scripts/powerup_measure.py reads powerup.dat and prints each run's figures once the run has
 * ended. A switch counts as off from the first point at which its select is low and its gate is
-* within 0.1 V of its well, or 20 ns after its select fell if the gate never gets there, until
+* within 50 mV of its well, or 20 ns after its select fell if the gate never gets there, until
 * its select rises again. Its off current is the peak drain current of the switch device over
-* that time.
+* that time. At ff_hot switch 1 still carries 2 mA of its own turn-off edge with its gate 0.1 V
+* below its well, so a 0.1 V rule would read the edge as off current.
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ RESET_SETTLED_US = ((2, 272.0, 273.9),)
 
 # Off rule
 SELECT_HIGH_V = 0.5
-OFF_GATE_V = 0.1
+OFF_GATE_V = 0.05
 OFF_LATE_NS = 20.0
 RAIL_UP_FRACTION = 0.9
 
@@ -114,6 +114,15 @@ def measure(columns, log=print):
             continue
         edges = ", ".join(f"{kind} at {when / US:.3f} us" for kind, when in pg_edges(time, columns["pg"], start, end))
         log(f"run {run + 1}: PG {edges or 'never changes'}")
+        # Leave the output 1 us to discharge after each PG fall
+        idle = in_span(time, start, end) & (columns["pg"] < SELECT_HIGH_V)
+        for kind, when in pg_edges(time, columns["pg"], start, end):
+            if kind == "fall":
+                idle &= ~((time >= when) & (time <= when + 1 * US))
+        if idle.any():
+            worst = int(np.argmax(columns["out1"][idle]))
+            log(f"run {run + 1}: OUT peaks at {columns['out1'][idle][worst]:.4g} V at "
+                f"{time[idle][worst] / US:.4f} us while PG is low")
 
         # Off current of every switch
         for n in SWITCHES:

@@ -99,3 +99,17 @@ The bench's transient takes at most 20 ns a step. With the tried power path abov
 | 2 ns | 286.4 us, PG fall of run 3 | 667 s |
 
 With 2 ns the first two runs complete. signoff voids a run that stops, so these figures are read from its log and stand for no row. They give a settled n-well error of at most 2.3 mV and a forward bias of at most 181 mV in both runs. They also give 15.4 mA and 15.1 mA through switch 3 while its gate is within 0.3 V of its well as it turns off at the PG fall, which would miss the 1 mA limit of powerup_off_current. Whether that current is the tail of the turn-off into the load or a backward current has not been checked. A smaller step alone does not make the bench complete, and the PG edge still has to be made solvable.
+
+## Fix in the bench: forced timepoints
+
+The stall is numerical. In every stopped run the monitor's regenerative edge, the decoder and every power-stage input that changes fall into one step, and Newton fails there. The bench now keeps its 20 ns maximum step and forces a timepoint every 4 ns in short windows around each VDD, PG and RST_N edge. Each window is a PULSE source with a fixed number of pulses on a 1 Mohm resistor, and every pulse edge is a breakpoint. The PG windows cover the rising and falling trips of the monitor over the 3% rail tolerance. These private runs of the whole deck at tt, with the committed power path, chose the spacing. Every run that completed gave the same figures to within 0.5 uA and 0.1 mV.
+
+| Forced timepoints | Result at tt | CPU |
+|---|---|---|
+| none (20 ns maximum step) | stops at 66.40 us, PG fall of run 1 | 30 s |
+| every 0.5 ns, 2.0 to 3.0 us windows | all three runs complete | 18 min 29 s |
+| every 2 ns, 0.35 to 2.4 us windows | all three runs complete | 5 min 46 s |
+| every 2 ns, no window at the VDD rises | all three runs complete | 5 min 1 s |
+| every 4 ns, every window (kept) | all three runs complete | 4 min 4 s |
+
+With the forced timepoints the circuit itself passes every PG and RST_N edge, so no part of the stall is left in the power path at tt.
