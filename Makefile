@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup decoder envelope test record signoff clean
+.PHONY: all setup decoder envelope test record crossings signoff clean
 
 all: decoder envelope
 
@@ -29,6 +29,10 @@ test:
 
 record: all
 	signoff sim signoff/ortdss.toml record --corner tt
+
+# each block's shortest bench at the corner crossings, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 signoff: all
 	signoff run signoff/ortdss.toml

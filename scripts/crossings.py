@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+# Corner crossings
+
+import argparse
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/ortdss.toml"
+OUT = Path("build/crossings")
+
+# Shortest bench of each block
+BLOCKS = (
+    ("comparator", "comparator_cm"),
+    ("comparator bank with ladder and rail monitor", "threshold"),
+    ("power stage", "step"),
+    ("whole circuit", "drop"),
+)
+
+ROW_LINE = re.compile(r"^row (\S+), (.*)$")
+
+
+def load(path):
+    with open(ROOT / path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def configuration():
+    """Crossing corners of the crossings configuration and the bench of every row."""
+    own = load(CONFIG)
+    included = [own["include"]] if isinstance(own["include"], str) else own["include"]
+    specs = list(own.get("spec", []))
+    locked_corners = set()
+    for path in included:
+        data = load(path)
+        specs += data.get("spec", [])
+        for inner in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
+            inner_data = load(inner)
+            specs += inner_data.get("spec", [])
+            locked_corners |= {corner["name"] for corner in inner_data.get("corner", [])}
+        locked_corners |= {corner["name"] for corner in data.get("corner", [])}
+    crossings = [corner for corner in own.get("corner", []) if corner["name"] not in locked_corners]
+    bench_of = {spec["name"]: spec["figure"].split(".")[0] for spec in specs}
+    return crossings, bench_of
+
+
+def run_crossing(corner, cores):
+    """One signoff sim of every block's bench at one crossing; returns its row lines and exit code."""
+    out = OUT / corner
+    command = ["signoff", "sim", CONFIG, *[bench for _, bench in BLOCKS], "--corner", corner,
+               "-j", str(cores), "--out", str(out)]
+    print(f"crossings: {corner}: {' '.join(command)}", flush=True)
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    rows = {}
+    for line in process.stdout:
+        print(f"crossings: {corner}: {line.rstrip()}", flush=True)
+        match = ROW_LINE.match(line.strip())
+        if match:
+            rows[match.group(1)] = match.group(2)
+    return rows, process.wait()
+
+
+def split_status(text):
+    """Status and figure of a signoff row line."""
+    status, _, figure = text.partition(": ")
+    return status, figure
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def corner_table(crossings):
+    lines = ["| Crossing | Process | VDD (V) | Temperature (C) | Resistors and capacitors | VR1 to VR4 (V) |",
+             "|---|---|---|---|---|---|"]
+    for corner in crossings:
+        params = corner.get("params", {})
+        rails = ", ".join(f"{params[f'vrail{n}']:g}" for n in range(1, 5))
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
+                     f"{corner.get('res', 'typ')} | {rails} |")
+    return lines
+
+
+def write_report(path, crossings, results, bench_of, head):
+    lines = [
+        "# Corner crossings",
+        "",
+        "The shortest bench of each block is run once at the crossings of the specification's ranges "
+        "that the sign-off corners leave out. These runs are outside CI. Every figure below comes from "
+        f"the schematic, on commit {head}, and the verdicts are the ones that `signoff sim` printed.",
+        "",
+        "You can repeat the whole set with `make crossings`, which runs at most two simulations at once "
+        f"and rewrites this page. The corners are defined in `{CONFIG}`.",
+        "",
+        "## Crossings",
+        "",
+        *corner_table(crossings),
+        "",
+        "## Results",
+        "",
+        "| Block | Bench | Crossing | Row | Result |",
+        "|---|---|---|---|---|",
+    ]
+    failures = []
+    for block, bench in BLOCKS:
+        for corner in crossings:
+            rows, code = results[corner["name"]]
+            mine = {name: text for name, text in rows.items() if bench_of.get(name) == bench}
+            if not mine:
+                lines.append(f"| {block} | {bench} | {corner['name']} | none | no row reported, "
+                             f"signoff sim exited {code} |")
+                failures.append((block, corner["name"], "no row reported"))
+                continue
+            for name, text in mine.items():
+                status, figure = split_status(text)
+                lines.append(f"| {block} | {bench} | {corner['name']} | {name} | {status}: {figure} |")
+                if not status.startswith("met"):
+                    failures.append((block, corner["name"], f"{name} {status}"))
+    lines += ["", "## Misses", ""]
+    if failures:
+        lines.append("These rows were missed or not measured at a crossing.")
+        lines.append("")
+        lines += [f"- {block} at {corner}: {what}" for block, corner, what in failures]
+    else:
+        lines.append("Every row of every block was met at every crossing.")
+    (ROOT / path).write_text("\n".join(lines) + "\n")
+    return failures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run each block's shortest bench at the corner crossings.")
+    parser.add_argument("--report", default="doc/crossings.md")
+    parser.add_argument("-j", "--cores", type=int, default=2)
+    args = parser.parse_args()
+
+    crossings, bench_of = configuration()
+    if not crossings:
+        print(f"crossings: error: {CONFIG} defines no crossing corner", file=sys.stderr)
+        return 2
+    head = commit()
+    print(f"crossings: {len(crossings)} crossings, {len(BLOCKS)} benches each, on {head}", flush=True)
+
+    # Run every crossing in turn
+    results = {}
+    for index, corner in enumerate(crossings, start=1):
+        print(f"crossings: crossing {index} of {len(crossings)}: {corner['name']}", flush=True)
+        results[corner["name"]] = run_crossing(corner["name"], args.cores)
+
+    # Write the report
+    failures = write_report(args.report, crossings, results, bench_of, head)
+    print(f"crossings: wrote {args.report}, {len(failures)} rows missed or not measured", flush=True)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
