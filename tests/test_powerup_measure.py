@@ -61,14 +61,15 @@ def test_off_mask_follows_select_and_gate():
     assert mask[time > 55.05 * NS].all()
 
 
-def test_off_mask_counts_a_stuck_gate_after_the_late_limit():
+@pytest.mark.parametrize("below", [0.15, 0.07])
+def test_off_mask_counts_a_stuck_gate_after_the_late_limit(below):
     time = np.arange(0.0, 100.0, 0.1) * NS
     select = np.where((time > 20 * NS) & (time < 50 * NS), 1.2, 0.0)
     well = np.full_like(time, 2.0)
-    gate = np.where(time > 22 * NS, 1.85, 2.0)
+    gate = np.where(time > 22 * NS, 2.0 - below, 2.0)
     mask = pm.off_mask(time, select, gate, well)
 
-    # Select fell at 50.0 ns; the gate stays 0.15 V below its well
+    # Select fell at 50.0 ns and the gate stays below its well by more than 50 mV
     assert not mask[(time > 20.05 * NS) & (time < 69.95 * NS)].any()
     assert mask[time > 70.05 * NS].all()
 

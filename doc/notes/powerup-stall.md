@@ -112,4 +112,13 @@ The stall is numerical. In every stopped run the monitor's regenerative edge, th
 | every 2 ns, no window at the VDD rises | all three runs complete | 5 min 1 s |
 | every 4 ns, every window (kept) | all three runs complete | 4 min 4 s |
 
-With the forced timepoints the circuit itself passes every PG and RST_N edge, so no part of the stall is left in the power path at tt.
+With windows at the PG edges alone, the bench completed at tt, ss_hot, ss_cold and ff_hot and stopped at ff_cold at 143.95 us, in the second run with PG low. VR3 was at 1.800 V there, its rising trip, so the stall needs only one comparator of the rail monitor and a whole circuit around it. The bench now forces timepoints through the rising and falling trip of every rail in every run, not only the last one, and completes at every corner. These are the runs of the bench through `signoff sim`, one corner each.
+
+| Deck | Corner | Result | CPU |
+|---|---|---|---|
+| PG windows only | tt, ss_hot, ss_cold, ff_hot | all three runs complete | 4 to 6 min each |
+| PG windows only | ff_cold | stops at 143.95 us, VR3 rising trip | |
+| every trip (kept) | tt | all three runs complete | 6 min 49 s (`-j 1`) |
+| every trip (kept) | ff_cold | all three runs complete | about 6 min |
+
+With the forced timepoints the circuit passes every trip, PG edge and RST_N edge at every corner, so no part of the stall is left in the power path. The figures that the complete runs give are in the note on the output driven while PG is low.
