@@ -88,6 +88,11 @@ def corner_table(crossings):
     return lines
 
 
+def short_figure(figure):
+    """Worst value and unit of a signoff row figure, without the limit and the value count."""
+    return figure.split(" (")[0].split(";")[0].strip()
+
+
 def write_report(path, crossings, results, bench_of, head):
     lines = [
         "# Corner crossings",
@@ -97,7 +102,9 @@ def write_report(path, crossings, results, bench_of, head):
         f"the schematic, on commit {head}, and the verdicts are the ones that `signoff sim` printed.",
         "",
         "You can repeat the whole set with `make crossings`, which runs at most two simulations at once "
-        f"and rewrites this page. The corners are defined in `{CONFIG}`.",
+        f"and rewrites this page. The corners are defined in `{CONFIG}`. The step and drop benches take "
+        "their rail voltages from the crossing, and the threshold rows are the 3-sigma of 30 fixed-seed "
+        "mismatch samples.",
         "",
         "## Crossings",
         "",
@@ -105,31 +112,33 @@ def write_report(path, crossings, results, bench_of, head):
         "",
         "## Results",
         "",
-        "| Block | Bench | Crossing | Row | Result |",
+        "A block works at a crossing when every row of its bench is met there. Each figure is the worst "
+        "value of its row at that crossing.",
+        "",
+        "| Block | Bench | Crossing | Works | Figures |",
         "|---|---|---|---|---|",
     ]
     failures = []
     for block, bench in BLOCKS:
         for corner in crossings:
             rows, code = results[corner["name"]]
-            mine = {name: text for name, text in rows.items() if bench_of.get(name) == bench}
+            mine = {name: split_status(text) for name, text in rows.items() if bench_of.get(name) == bench}
             if not mine:
-                lines.append(f"| {block} | {bench} | {corner['name']} | none | no row reported, "
+                lines.append(f"| {block} | {bench} | {corner['name']} | no | no row reported, "
                              f"signoff sim exited {code} |")
                 failures.append((block, corner["name"], "no row reported"))
                 continue
-            for name, text in mine.items():
-                status, figure = split_status(text)
-                lines.append(f"| {block} | {bench} | {corner['name']} | {name} | {status}: {figure} |")
-                if not status.startswith("met"):
-                    failures.append((block, corner["name"], f"{name} {status}"))
-    lines += ["", "## Misses", ""]
-    if failures:
-        lines.append("These rows were missed or not measured at a crossing.")
-        lines.append("")
-        lines += [f"- {block} at {corner}: {what}" for block, corner, what in failures]
-    else:
-        lines.append("Every row of every block was met at every crossing.")
+            missed = [name for name, (status, _) in mine.items() if not status.startswith("met")]
+            figures = "<br>".join(f"{name} {short_figure(figure)}"
+                                  + ("" if status.startswith("met") else f" ({status.split()[0]})")
+                                  for name, (status, figure) in mine.items())
+            works = "yes" if not missed else "no"
+            lines.append(f"| {block} | {bench} | {corner['name']} | {works} | {figures} |")
+            failures += [(block, corner["name"], name) for name in missed]
+    pairs = len(BLOCKS) * len(crossings)
+    broken = len({(block, corner) for block, corner, _ in failures})
+    lines += ["", f"{pairs - broken} of {pairs} block and crossing pairs work, and {len(failures)} rows are "
+              "missed or not measured."]
     (ROOT / path).write_text("\n".join(lines) + "\n")
     return failures
 
