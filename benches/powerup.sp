@@ -32,6 +32,10 @@ Vrst RST_S 0 PWL(0 0 2u 0 2.001u {vdd} 105u {vdd} 105.001u 0
 * envelope in band 1, then band 3 for run 3
 Venv ENV_SRC 0 PWL(0 0.75 219u 0.75 219.01u 0.97)
 
+* Put 1 Tohm from every node to ground. While the rails are out of order some wells and gates are
+* held by leakage alone, and at ss_hot the solver stops there without it. It adds 3 pA at 3 V.
+.option rshunt=1e12
+
 * Force a timepoint every 4 ns through each supply and RST_N edge and each trip of the rail
 * monitor. A comparator of the monitor, and at the last trip the decoder and the power path too,
 * switch within a few ns there, and a 20 ns step across the edge fails to converge. Each trip
