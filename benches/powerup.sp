@@ -37,16 +37,17 @@ Venv ENV_SRC 0 PWL(0 0.75 219u 0.75 219.01u 0.97)
 .option rshunt=1e12
 
 * Force a timepoint every 4 ns through each supply and RST_N edge and each trip of the rail
-* monitor. A comparator of the monitor, and at the last trip the decoder and the power path too,
-* switch within a few ns there, and a 20 ns step across the edge fails to converge. Each trip
+* monitor, and every 1 ns through the trips that move PG. A comparator of the monitor, and at
+* a PG edge the decoder and the power path too, switch within a few ns there, and a 20 ns step
+* across the edge fails to converge. Each trip
 * window covers the rail tolerance and the lag of the rail filter. The pulse sources sit in
 * series, and every pulse edge is a breakpoint.
 Vpace1 PACE1 0 PULSE(0 1 0u 4n 4n 4n 16n 150) $ VDD rise and RST_N release
 Vpace2 PACE2 PACE1 PULSE(0 1 13.6u 4n 4n 4n 16n 75) $ VR4 rising trip
 Vpace3 PACE3 PACE2 PULSE(0 1 23.6u 4n 4n 4n 16n 75) $ VR3 rising trip
 Vpace4 PACE4 PACE3 PULSE(0 1 33.6u 4n 4n 4n 16n 75) $ VR2 rising trip
-Vpace5 PACE5 PACE4 PULSE(0 1 43.6u 4n 4n 4n 16n 75) $ VR1 rising trip
-Vpace6 PACE6 PACE5 PULSE(0 1 65.8u 4n 4n 4n 16n 69) $ VR1 falling trip
+Vpace5 PACE5 PACE4 PULSE(0 1 43.6u 1n 1n 1n 4n 300) $ VR1 rising trip, PG edge
+Vpace6 PACE6 PACE5 PULSE(0 1 65.8u 1n 1n 1n 4n 276) $ VR1 falling trip, PG edge
 Vpace7 PACE7 PACE6 PULSE(0 1 75.8u 4n 4n 4n 16n 69) $ VR2 falling trip
 Vpace8 PACE8 PACE7 PULSE(0 1 85.8u 4n 4n 4n 16n 69) $ VR3 falling trip
 Vpace9 PACE9 PACE8 PULSE(0 1 95.8u 4n 4n 4n 16n 69) $ VR4 falling trip
@@ -55,8 +56,8 @@ Vpace11 PACE11 PACE10 PULSE(0 1 110u 4n 4n 4n 16n 150) $ VDD rise and RST_N rele
 Vpace12 PACE12 PACE11 PULSE(0 1 123.6u 4n 4n 4n 16n 75) $ VR1 rising trip
 Vpace13 PACE13 PACE12 PULSE(0 1 133.6u 4n 4n 4n 16n 75) $ VR2 rising trip
 Vpace14 PACE14 PACE13 PULSE(0 1 143.6u 4n 4n 4n 16n 75) $ VR3 rising trip
-Vpace15 PACE15 PACE14 PULSE(0 1 153.6u 4n 4n 4n 16n 75) $ VR4 rising trip
-Vpace16 PACE16 PACE15 PULSE(0 1 175.8u 4n 4n 4n 16n 69) $ VR4 falling trip
+Vpace15 PACE15 PACE14 PULSE(0 1 153.6u 1n 1n 1n 4n 300) $ VR4 rising trip, PG edge
+Vpace16 PACE16 PACE15 PULSE(0 1 175.8u 1n 1n 1n 4n 276) $ VR4 falling trip, PG edge
 Vpace17 PACE17 PACE16 PULSE(0 1 185.8u 4n 4n 4n 16n 69) $ VR3 falling trip
 Vpace18 PACE18 PACE17 PULSE(0 1 195.8u 4n 4n 4n 16n 69) $ VR2 falling trip
 Vpace19 PACE19 PACE18 PULSE(0 1 205.8u 4n 4n 4n 16n 69) $ VR1 falling trip
@@ -65,10 +66,10 @@ Vpace21 PACE21 PACE20 PULSE(0 1 220u 4n 4n 4n 16n 150) $ VDD rise and RST_N rele
 Vpace22 PACE22 PACE21 PULSE(0 1 233.6u 4n 4n 4n 16n 75) $ VR4 rising trip
 Vpace23 PACE23 PACE22 PULSE(0 1 243.6u 4n 4n 4n 16n 75) $ VR3 rising trip
 Vpace24 PACE24 PACE23 PULSE(0 1 253.6u 4n 4n 4n 16n 75) $ VR2 rising trip
-Vpace25 PACE25 PACE24 PULSE(0 1 263.6u 4n 4n 4n 16n 75) $ VR1 rising trip
+Vpace25 PACE25 PACE24 PULSE(0 1 263.6u 1n 1n 1n 4n 300) $ VR1 rising trip, PG edge
 Vpace26 PACE26 PACE25 PULSE(0 1 269.95u 4n 4n 4n 16n 22) $ RST_N asserted
 Vpace27 PACE27 PACE26 PULSE(0 1 273.95u 4n 4n 4n 16n 22) $ RST_N released
-Vpace28 PACE28 PACE27 PULSE(0 1 285.8u 4n 4n 4n 16n 69) $ VR1 falling trip
+Vpace28 PACE28 PACE27 PULSE(0 1 285.8u 1n 1n 1n 4n 276) $ VR1 falling trip, PG edge
 Vpace29 PACE29 PACE28 PULSE(0 1 295.8u 4n 4n 4n 16n 69) $ VR2 falling trip
 Vpace30 PACE30 PACE29 PULSE(0 1 305.8u 4n 4n 4n 16n 69) $ VR3 falling trip
 Vpace31 PACE31 PACE30 PULSE(0 1 315.8u 4n 4n 4n 16n 69) $ VR4 falling trip

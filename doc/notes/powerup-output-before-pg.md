@@ -14,7 +14,7 @@ The same state gives the worst figures of the power-up bench. As VR4 then ramps 
 | ff_hot | 1.404 V | 7.60 mA at 148.48 us | 377 mV at 148.48 us |
 | ff_cold | 1.489 V | 3.91 mA at 148.86 us | 438 mV at 148.86 us |
 
-The limits are 1 mA (powerup_off_current) and 300 mV (powerup_forward_bias). Switch 1 to 3 currents stay under 1 mA at every corner.
+The limits are 1 mA (powerup_off_current) and 300 mV (powerup_forward_bias). Switch 1 to 3 currents stay under 1 mA at every corner. The figures come from complete runs of the power-up bench through `signoff sim` (schematic). The ff_hot run used the bench with forced timepoints at the PG edges only, and the others the bench with them at every trip. The two versions agree to within 1% wherever both completed.
 
 ## Cause
 

@@ -121,4 +121,12 @@ With windows at the PG edges alone, the bench completed at tt, ss_hot, ss_cold a
 | every trip (kept) | tt | all three runs complete | 6 min 49 s (`-j 1`) |
 | every trip (kept) | ff_cold | all three runs complete | about 6 min |
 
-With the forced timepoints the circuit passes every trip, PG edge and RST_N edge at every corner, so no part of the stall is left in the power path. The figures that the complete runs give are in the note on the output driven while PG is low.
+With the windows at every trip, the bench then stopped at ss_hot at 131.63 us, in the second run with PG low and no trip near. VR2 was ramping up with VR3 and VR4 at 0 V, and the body selectors were driving OUT to 0.76 V (see the note on the output driven while PG is low), with VMAX3 and VMAX4 following OUT through devices that barely conduct. These private runs of that deck at ss_hot, from the signoff run folder, chose the fix.
+
+| Change | Result at ss_hot | CPU |
+|---|---|---|
+| none | stops at 131.63 us | |
+| maximum step 10 ns instead of 20 ns | all three runs complete | 9 min 20 s |
+| `.option rshunt=1e12` (kept) | all three runs complete | 8 min 5 s |
+
+Both complete runs gave the figures of the earlier complete run at ss_hot to within 1%. The bench now carries the 1 Tohm shunt, which adds 3 pA at 3 V to each node. The last stall happened only while the output was driven with PG low. Whether the bench still needs the shunt once that fault is mended has not been checked.
