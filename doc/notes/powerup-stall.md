@@ -129,4 +129,20 @@ With the windows at every trip, the bench then stopped at ss_hot at 131.63 us, i
 | maximum step 10 ns instead of 20 ns | all three runs complete | 9 min 20 s |
 | `.option rshunt=1e12` (kept) | all three runs complete | 8 min 5 s |
 
-Both complete runs gave the figures of the earlier complete run at ss_hot to within 1%. The bench now carries the 1 Tohm shunt, which adds 3 pA at 3 V to each node. The last stall happened only while the output was driven with PG low. Whether the bench still needs the shunt once that fault is mended has not been checked.
+Both complete runs gave the figures of the earlier complete run at ss_hot to within 1%. The bench now carries the 1 Tohm shunt, which adds 3 pA at 3 V to each node. With the shunt, the bench stopped at ff_hot at 286.677 us, at the PG fall of the third run, inside its 4 ns window. A private run of that deck at ff_hot with a timepoint every 1 ns through the six trips that move PG (and every 4 ns elsewhere) completed all three runs in 7 min 30 s of CPU, with the figures of the earlier complete run at ff_hot to within 1%. The bench now uses that spacing. Its complete runs are listed below.
+
+The last stall but one happened only while the output was driven with PG low. Whether the bench still needs the shunt once that fault is mended has not been checked.
+
+## Figures of the kept bench
+
+These are complete runs of the power-up bench through `signoff sim`, one corner at a time, on the schematic. The bench column names the commit whose deck ran.
+
+| Corner | Bench | powerup_off_current | powerup_nwell | powerup_forward_bias |
+|---|---|---|---|---|
+| tt | 4ccfd06 | 0.982 mA | 0.0057 mV | 382 mV |
+| ff_hot | 4ccfd06 | 7.60 mA | 0.25 mV | 377 mV |
+| ss_hot | bfee282 | 0.270 mA | 0.016 mV | 320 mV |
+| ss_cold | bfee282 | 0.0052 mA | 0.00001 mV | 364 mV |
+| ff_cold | bfee282 | 3.91 mA | 0.0018 mV | 438 mV |
+
+The kept bench takes 7 min 36 s of CPU at tt (`signoff sim ... -j 1`). The causes of the missed figures are in the notes on the output driven while PG is low and on RST_N in band 3.
