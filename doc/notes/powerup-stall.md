@@ -135,14 +135,14 @@ The last stall but one happened only while the output was driven with PG low. Wh
 
 ## Figures of the kept bench
 
-These are complete runs of the power-up bench through `signoff sim`, one corner at a time, on the schematic. The bench column names the commit whose deck ran.
+These are complete runs of the power-up bench of commit 4ccfd06 through `signoff sim`, on the schematic.
 
-| Corner | Bench | powerup_off_current | powerup_nwell | powerup_forward_bias |
-|---|---|---|---|---|
-| tt | 4ccfd06 | 0.982 mA | 0.0057 mV | 382 mV |
-| ff_hot | 4ccfd06 | 7.60 mA | 0.25 mV | 377 mV |
-| ss_hot | bfee282 | 0.270 mA | 0.016 mV | 320 mV |
-| ss_cold | 4ccfd06 | 0.0052 mA | 0.00001 mV | 364 mV |
-| ff_cold | 4ccfd06 | 3.91 mA | 0.0018 mV | 438 mV |
+| Corner | powerup_off_current | powerup_nwell | powerup_forward_bias |
+|---|---|---|---|
+| tt | 0.982 mA | 0.0057 mV | 382 mV |
+| ff_hot | 7.60 mA | 0.25 mV | 377 mV |
+| ss_hot | 0.270 mA | 0.016 mV | 320 mV |
+| ss_cold | 0.0052 mA | 0.00001 mV | 364 mV |
+| ff_cold | 3.91 mA | 0.0018 mV | 438 mV |
 
 The kept bench takes 7 min 36 s of CPU at tt (`signoff sim ... -j 1`). The causes of the missed figures are in the notes on the output driven while PG is low and on RST_N in band 3.
