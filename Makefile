@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup decoder envelope layout layout-png test record signoff clean
+.PHONY: all setup decoder envelope layout layout-png test record crossings signoff clean
 
 all: decoder envelope layout
 
@@ -42,6 +42,10 @@ test:
 
 record: all
 	signoff sim signoff/ortdss.toml record --corner tt
+
+# each block's shortest bench at the corner crossings, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 signoff: all
 	signoff run signoff/ortdss.toml

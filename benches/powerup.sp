@@ -4,7 +4,8 @@ ortdss power-up bench
 
 * Three runs back to back, 110 us apart. Run 1 ramps the rails up in ascending order (VR4
 * first) and down in descending order, run 2 the reverse, run 3 repeats run 1 with ENV in
-* band 3. Each rail ramps over 10 us. VDD and VREF come up first and go down last.
+* band 3 and asserts RST_N for 4 us with every rail up. Each rail ramps over 10 us. VDD and
+* VREF come up first and go down last.
 .param vu={vrail1} vv={vrail2} vw={vrail3} vx={vrail4}
 Vs1 SR1 0 PWL(0 0 35u 0 45u {vu} 65u {vu} 75u 0 115u 0 125u {vu} 205u {vu} 215u 0
 + 255u 0 265u {vu} 285u {vu} 295u 0)
@@ -22,93 +23,108 @@ Vref VREFS 0 PWL(0 0 1u 1.0 106u 1.0 107u 0 110u 0 111u 1.0 216u 1.0 217u 0
 + 220u 0 221u 1.0 326u 1.0 327u 0)
 Ibias 0 IBIAS PWL(0 0 1u 10u 106u 10u 107u 0 110u 0 111u 10u 216u 10u 217u 0
 + 220u 0 221u 10u 326u 10u 327u 0)
-Vrst RST_S 0 PWL(0 0 2u 0 2.001u {vdd} 105u {vdd} 105.001u 0 112u 0 112.001u {vdd}
-+ 215.5u {vdd} 215.501u 0 222u 0 222.001u {vdd} 325.5u {vdd} 325.501u 0)
+
+* reset released after VDD, asserted once in run 3 with every rail up
+Vrst RST_S 0 PWL(0 0 2u 0 2.001u {vdd} 105u {vdd} 105.001u 0
++ 112u 0 112.001u {vdd} 215u {vdd} 215.001u 0
++ 222u 0 222.001u {vdd} 270u {vdd} 270.001u 0 274u 0 274.001u {vdd} 325u {vdd} 325.001u 0)
 
 * envelope in band 1, then band 3 for run 3
 Venv ENV_SRC 0 PWL(0 0.75 219u 0.75 219.01u 0.97)
 
+* Put 1 Tohm from every node to ground. While the rails are out of order some wells and gates are
+* held by leakage alone, and at ss_hot the solver stops there without it. It adds 3 pA at 3 V.
+.option rshunt=1e12
+
+* Force a timepoint every 4 ns through each supply and RST_N edge and each trip of the rail
+* monitor, and every 1 ns through the trips that move PG. A comparator of the monitor, and at
+* a PG edge the decoder and the power path too, switch within a few ns there, and a 20 ns step
+* across the edge fails to converge. Each trip
+* window covers the rail tolerance and the lag of the rail filter. The pulse sources sit in
+* series, and every pulse edge is a breakpoint.
+Vpace1 PACE1 0 PULSE(0 1 0u 4n 4n 4n 16n 150) $ VDD rise and RST_N release
+Vpace2 PACE2 PACE1 PULSE(0 1 13.6u 4n 4n 4n 16n 75) $ VR4 rising trip
+Vpace3 PACE3 PACE2 PULSE(0 1 23.6u 4n 4n 4n 16n 75) $ VR3 rising trip
+Vpace4 PACE4 PACE3 PULSE(0 1 33.6u 4n 4n 4n 16n 75) $ VR2 rising trip
+Vpace5 PACE5 PACE4 PULSE(0 1 43.6u 1n 1n 1n 4n 300) $ VR1 rising trip, PG edge
+Vpace6 PACE6 PACE5 PULSE(0 1 65.8u 1n 1n 1n 4n 276) $ VR1 falling trip, PG edge
+Vpace7 PACE7 PACE6 PULSE(0 1 75.8u 4n 4n 4n 16n 69) $ VR2 falling trip
+Vpace8 PACE8 PACE7 PULSE(0 1 85.8u 4n 4n 4n 16n 69) $ VR3 falling trip
+Vpace9 PACE9 PACE8 PULSE(0 1 95.8u 4n 4n 4n 16n 69) $ VR4 falling trip
+Vpace10 PACE10 PACE9 PULSE(0 1 104.9u 4n 4n 4n 16n 144) $ RST_N and VDD fall
+Vpace11 PACE11 PACE10 PULSE(0 1 110u 4n 4n 4n 16n 150) $ VDD rise and RST_N release
+Vpace12 PACE12 PACE11 PULSE(0 1 123.6u 4n 4n 4n 16n 75) $ VR1 rising trip
+Vpace13 PACE13 PACE12 PULSE(0 1 133.6u 4n 4n 4n 16n 75) $ VR2 rising trip
+Vpace14 PACE14 PACE13 PULSE(0 1 143.6u 4n 4n 4n 16n 75) $ VR3 rising trip
+Vpace15 PACE15 PACE14 PULSE(0 1 153.6u 1n 1n 1n 4n 300) $ VR4 rising trip, PG edge
+Vpace16 PACE16 PACE15 PULSE(0 1 175.8u 1n 1n 1n 4n 276) $ VR4 falling trip, PG edge
+Vpace17 PACE17 PACE16 PULSE(0 1 185.8u 4n 4n 4n 16n 69) $ VR3 falling trip
+Vpace18 PACE18 PACE17 PULSE(0 1 195.8u 4n 4n 4n 16n 69) $ VR2 falling trip
+Vpace19 PACE19 PACE18 PULSE(0 1 205.8u 4n 4n 4n 16n 69) $ VR1 falling trip
+Vpace20 PACE20 PACE19 PULSE(0 1 214.9u 4n 4n 4n 16n 144) $ RST_N and VDD fall
+Vpace21 PACE21 PACE20 PULSE(0 1 220u 4n 4n 4n 16n 150) $ VDD rise and RST_N release
+Vpace22 PACE22 PACE21 PULSE(0 1 233.6u 4n 4n 4n 16n 75) $ VR4 rising trip
+Vpace23 PACE23 PACE22 PULSE(0 1 243.6u 4n 4n 4n 16n 75) $ VR3 rising trip
+Vpace24 PACE24 PACE23 PULSE(0 1 253.6u 4n 4n 4n 16n 75) $ VR2 rising trip
+Vpace25 PACE25 PACE24 PULSE(0 1 263.6u 1n 1n 1n 4n 300) $ VR1 rising trip, PG edge
+Vpace26 PACE26 PACE25 PULSE(0 1 269.95u 4n 4n 4n 16n 22) $ RST_N asserted
+Vpace27 PACE27 PACE26 PULSE(0 1 273.95u 4n 4n 4n 16n 22) $ RST_N released
+Vpace28 PACE28 PACE27 PULSE(0 1 285.8u 1n 1n 1n 4n 276) $ VR1 falling trip, PG edge
+Vpace29 PACE29 PACE28 PULSE(0 1 295.8u 4n 4n 4n 16n 69) $ VR2 falling trip
+Vpace30 PACE30 PACE29 PULSE(0 1 305.8u 4n 4n 4n 16n 69) $ VR3 falling trip
+Vpace31 PACE31 PACE30 PULSE(0 1 315.8u 4n 4n 4n 16n 69) $ VR4 falling trip
+Vpace32 PACE32 PACE31 PULSE(0 1 324.9u 4n 4n 4n 16n 144) $ RST_N and VDD fall
+Rpace PACE32 0 1meg
+
+* scripts/powerup_measure.py reads powerup.dat and prints each run's figures once the run has
+* ended. A switch counts as off from the first point at which its select is low and its gate is
+* within 50 mV of its well, or 20 ns after its select fell if the gate never gets there, until
+* its select rises again. Its off current is the peak drain current of the switch device over
+* that time. At ff_hot switch 1 still carries 2 mA of its own turn-off edge with its gate 0.1 V
+* below its well, so a 0.1 V rule would read the edge as off current.
+
 .control
 set num_threads=1
-save v(out) v(vr1) v(vr2) v(vr3) v(vr4)
-+ v(xdut.vmax1) v(xdut.vmax2) v(xdut.vmax3) v(xdut.vmax4)
+save v(vdd) v(xdut.pg)
++ v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4)
 + v(xdut.xpower.gate1) v(xdut.xpower.gate2) v(xdut.xpower.gate3) v(xdut.xpower.gate4)
++ v(xdut.vmax1) v(xdut.vmax2) v(xdut.vmax3) v(xdut.vmax4)
++ v(xdut.xpower.rail1) v(xdut.xpower.rail2) v(xdut.xpower.rail3) v(xdut.xpower.rail4)
++ v(xdut.xpower.out1) v(xdut.xpower.out2) v(xdut.xpower.out3) v(xdut.xpower.out4)
 + @n.xdut.xpower.xsw1.xm1.nsg13_hv_pmos[ids] @n.xdut.xpower.xsw2.xm1.nsg13_hv_pmos[ids]
 + @n.xdut.xpower.xsw3.xm1.nsg13_hv_pmos[ids] @n.xdut.xpower.xsw4.xm1.nsg13_hv_pmos[ids]
 tran 10n 330u 0 20n
 
-* switch current while its gate is within 0.3 V of its n-well
-let off1 = abs(@n.xdut.xpower.xsw1.xm1.nsg13_hv_pmos[ids]) * ((v(xdut.vmax1) - v(xdut.xpower.gate1)) lt 0.3)
-let off2 = abs(@n.xdut.xpower.xsw2.xm1.nsg13_hv_pmos[ids]) * ((v(xdut.vmax2) - v(xdut.xpower.gate2)) lt 0.3)
-let off3 = abs(@n.xdut.xpower.xsw3.xm1.nsg13_hv_pmos[ids]) * ((v(xdut.vmax3) - v(xdut.xpower.gate3)) lt 0.3)
-let off4 = abs(@n.xdut.xpower.xsw4.xm1.nsg13_hv_pmos[ids]) * ((v(xdut.vmax4) - v(xdut.xpower.gate4)) lt 0.3)
-
-* higher terminal of each switch
-let high1 = (v(vr1) gt v(out)) * v(vr1) + (v(vr1) le v(out)) * v(out)
-let high2 = (v(vr2) gt v(out)) * v(vr2) + (v(vr2) le v(out)) * v(out)
-let high3 = (v(vr3) gt v(out)) * v(vr3) + (v(vr3) le v(out)) * v(out)
-let high4 = (v(vr4) gt v(out)) * v(vr4) + (v(vr4) le v(out)) * v(out)
-let well1 = abs(v(xdut.vmax1) - high1)
-let well2 = abs(v(xdut.vmax2) - high2)
-let well3 = abs(v(xdut.vmax3) - high3)
-let well4 = abs(v(xdut.vmax4) - high4)
-
-* junction forward bias, both terminals of every switch
-let fwd1 = high1 - v(xdut.vmax1)
-let fwd2 = high2 - v(xdut.vmax2)
-let fwd3 = high3 - v(xdut.vmax3)
-let fwd4 = high4 - v(xdut.vmax4)
-
-* report each run
-let starts = vector(3)*110u
-let run = 0
-while run < 3
-  let base = starts[run]
-  let t0 = base
-  let t1 = base + 110u
-  let s0 = base + 60u
-  let s1 = base + 64u
-  meas tran c1 max off1 from=$&t0 to=$&t1
-  meas tran c2 max off2 from=$&t0 to=$&t1
-  meas tran c3 max off3 from=$&t0 to=$&t1
-  meas tran c4 max off4 from=$&t0 to=$&t1
-  meas tran w1 avg well1 from=$&s0 to=$&s1
-  meas tran w2 avg well2 from=$&s0 to=$&s1
-  meas tran w3 avg well3 from=$&s0 to=$&s1
-  meas tran w4 avg well4 from=$&s0 to=$&s1
-  meas tran f1 max fwd1 from=$&t0 to=$&t1
-  meas tran f2 max fwd2 from=$&t0 to=$&t1
-  meas tran f3 max fwd3 from=$&t0 to=$&t1
-  meas tran f4 max fwd4 from=$&t0 to=$&t1
-  let ma1 = c1*1000
-  let ma2 = c2*1000
-  let ma3 = c3*1000
-  let ma4 = c4*1000
-  let mv1 = w1*1000
-  let mv2 = w2*1000
-  let mv3 = w3*1000
-  let mv4 = w4*1000
-  let fb = f1
-  if f2 > fb
-    let fb = f2
-  end
-  if f3 > fb
-    let fb = f3
-  end
-  if f4 > fb
-    let fb = f4
-  end
-  let fbmv = fb*1000
-  echo "off_current_ma = $&ma1"
-  echo "off_current_ma = $&ma2"
-  echo "off_current_ma = $&ma3"
-  echo "off_current_ma = $&ma4"
-  echo "nwell_error_mv = $&mv1"
-  echo "nwell_error_mv = $&mv2"
-  echo "nwell_error_mv = $&mv3"
-  echo "nwell_error_mv = $&mv4"
-  echo "forward_bias_mv = $&fbmv"
-  let run = run + 1
-end
+* write the switch terminals for the power-up measurement
+let vdd = v(vdd)
+let pg = v(xdut.pg)
+let sel1 = v(xdut.sel1)
+let sel2 = v(xdut.sel2)
+let sel3 = v(xdut.sel3)
+let sel4 = v(xdut.sel4)
+let gate1 = v(xdut.xpower.gate1)
+let gate2 = v(xdut.xpower.gate2)
+let gate3 = v(xdut.xpower.gate3)
+let gate4 = v(xdut.xpower.gate4)
+let well1 = v(xdut.vmax1)
+let well2 = v(xdut.vmax2)
+let well3 = v(xdut.vmax3)
+let well4 = v(xdut.vmax4)
+let rail1 = v(xdut.xpower.rail1)
+let rail2 = v(xdut.xpower.rail2)
+let rail3 = v(xdut.xpower.rail3)
+let rail4 = v(xdut.xpower.rail4)
+let out1 = v(xdut.xpower.out1)
+let out2 = v(xdut.xpower.out2)
+let out3 = v(xdut.xpower.out3)
+let out4 = v(xdut.xpower.out4)
+let ids1 = @n.xdut.xpower.xsw1.xm1.nsg13_hv_pmos[ids]
+let ids2 = @n.xdut.xpower.xsw2.xm1.nsg13_hv_pmos[ids]
+let ids3 = @n.xdut.xpower.xsw3.xm1.nsg13_hv_pmos[ids]
+let ids4 = @n.xdut.xpower.xsw4.xm1.nsg13_hv_pmos[ids]
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.dat vdd pg sel1 sel2 sel3 sel4 gate1 gate2 gate3 gate4 well1 well2 well3 well4
++ rail1 rail2 rail3 rail4 out1 out2 out3 out4 ids1 ids2 ids3 ids4
 .endc
 .end

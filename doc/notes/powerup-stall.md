@@ -99,3 +99,50 @@ The bench's transient takes at most 20 ns a step. With the tried power path abov
 | 2 ns | 286.4 us, PG fall of run 3 | 667 s |
 
 With 2 ns the first two runs complete. signoff voids a run that stops, so these figures are read from its log and stand for no row. They give a settled n-well error of at most 2.3 mV and a forward bias of at most 181 mV in both runs. They also give 15.4 mA and 15.1 mA through switch 3 while its gate is within 0.3 V of its well as it turns off at the PG fall, which would miss the 1 mA limit of powerup_off_current. Whether that current is the tail of the turn-off into the load or a backward current has not been checked. A smaller step alone does not make the bench complete, and the PG edge still has to be made solvable.
+
+## Fix in the bench: forced timepoints
+
+The stall is numerical. In every stopped run the monitor's regenerative edge, the decoder and every power-stage input that changes fall into one step, and Newton fails there. The bench now keeps its 20 ns maximum step and forces a timepoint every 4 ns in short windows around each VDD, PG and RST_N edge. Each window is a PULSE source with a fixed number of pulses on a 1 Mohm resistor, and every pulse edge is a breakpoint. The PG windows cover the rising and falling trips of the monitor over the 3% rail tolerance. These private runs of the whole deck at tt, with the committed power path, chose the spacing. Every run that completed gave the same figures to within 0.5 uA and 0.1 mV.
+
+| Forced timepoints | Result at tt | CPU |
+|---|---|---|
+| none (20 ns maximum step) | stops at 66.40 us, PG fall of run 1 | 30 s |
+| every 0.5 ns, 2.0 to 3.0 us windows | all three runs complete | 18 min 29 s |
+| every 2 ns, 0.35 to 2.4 us windows | all three runs complete | 5 min 46 s |
+| every 2 ns, no window at the VDD rises | all three runs complete | 5 min 1 s |
+| every 4 ns, every window (kept) | all three runs complete | 4 min 4 s |
+
+With windows at the PG edges alone, the bench completed at tt, ss_hot, ss_cold and ff_hot and stopped at ff_cold at 143.95 us, in the second run with PG low. VR3 was at 1.800 V there, its rising trip, so the stall needs only one comparator of the rail monitor and a whole circuit around it. The bench now forces timepoints through the rising and falling trip of every rail in every run, not only the last one, and completes at every corner. These are the runs of the bench through `signoff sim`, one corner each.
+
+| Deck | Corner | Result | CPU |
+|---|---|---|---|
+| PG windows only | tt, ss_hot, ss_cold, ff_hot | all three runs complete | 4 to 6 min each |
+| PG windows only | ff_cold | stops at 143.95 us, VR3 rising trip | |
+| every trip (kept) | tt | all three runs complete | 6 min 49 s (`-j 1`) |
+| every trip (kept) | ff_cold | all three runs complete | about 6 min |
+
+With the windows at every trip, the bench then stopped at ss_hot at 131.63 us, in the second run with PG low and no trip near. VR2 was ramping up with VR3 and VR4 at 0 V, and the body selectors were driving OUT to 0.76 V (see the note on the output driven while PG is low), with VMAX3 and VMAX4 following OUT through devices that barely conduct. These private runs of that deck at ss_hot, from the signoff run folder, chose the fix.
+
+| Change | Result at ss_hot | CPU |
+|---|---|---|
+| none | stops at 131.63 us | |
+| maximum step 10 ns instead of 20 ns | all three runs complete | 9 min 20 s |
+| `.option rshunt=1e12` (kept) | all three runs complete | 8 min 5 s |
+
+Both complete runs gave the figures of the earlier complete run at ss_hot to within 1%. The bench now carries the 1 Tohm shunt, which adds 3 pA at 3 V to each node. With the shunt, the bench stopped at ff_hot at 286.677 us, at the PG fall of the third run, inside its 4 ns window. A private run of that deck at ff_hot with a timepoint every 1 ns through the six trips that move PG (and every 4 ns elsewhere) completed all three runs in 7 min 30 s of CPU, with the figures of the earlier complete run at ff_hot to within 1%. The bench now uses that spacing. Its complete runs are listed below.
+
+The last stall but one happened only while the output was driven with PG low. Whether the bench still needs the shunt once that fault is mended has not been checked.
+
+## Figures of the kept bench
+
+These are complete runs of the power-up bench of commit 4ccfd06 through `signoff sim`, on the schematic.
+
+| Corner | powerup_off_current | powerup_nwell | powerup_forward_bias |
+|---|---|---|---|
+| tt | 0.982 mA | 0.0057 mV | 382 mV |
+| ff_hot | 7.60 mA | 0.25 mV | 377 mV |
+| ss_hot | 0.270 mA | 0.016 mV | 320 mV |
+| ss_cold | 0.0052 mA | 0.00001 mV | 364 mV |
+| ff_cold | 3.91 mA | 0.0018 mV | 438 mV |
+
+The kept bench takes 7 min 36 s of CPU at tt (`signoff sim ... -j 1`). The causes of the missed figures are in the notes on the output driven while PG is low and on RST_N in band 3.
