@@ -20,6 +20,12 @@ RSRC4 VR4_SRC VR4 20m
 CR4 VR4 VR4_ESR 10u
 RESR4 VR4_ESR 0 10m
 
+* Rail-pin ammeters
+VAM1 VR1 VR1P 0
+VAM2 VR2 VR2P 0
+VAM3 VR3 VR3P 0
+VAM4 VR4 VR4P 0
+
 * Control supply
 VDD VDD 0 {vdd}
 
@@ -30,14 +36,15 @@ CLOAD OUT 0 500p
 * Decoder codes
 * Steps: up 3 to 2 at 100 ns and 2 to 1 at 200 ns, down again at 300 and 400 ns, to VR4 at 500 ns,
 * band 0 to 3 and back at 600 and 700 ns, a 50 ns staircase from 800 ns, and jumps whose one-hot
-* code passes the middle levels 2.5 ns apart from 1150 ns (two levels) and 1350 ns (three levels).
-VSEL1 SEL1_SRC 0 pwl(0n 0 200n 0 200.05n {vdd} 300n {vdd} 300.05n 0 600n 0 600.05n {vdd} 700n {vdd} 700.05n 0 900n 0 900.05n {vdd} 950n {vdd} 950.05n 0 1355n 0 1355.05n {vdd} 1450n {vdd} 1450.05n 0)
+* code passes the middle levels 2.5 ns apart from 1150 ns (two levels) and 1350 ns (three levels),
+* then band 3 from 1550 ns and a jump to band 1 at 1650 ns.
+VSEL1 SEL1_SRC 0 pwl(0n 0 200n 0 200.05n {vdd} 300n {vdd} 300.05n 0 600n 0 600.05n {vdd} 700n {vdd} 700.05n 0 900n 0 900.05n {vdd} 950n {vdd} 950.05n 0 1355n 0 1355.05n {vdd} 1450n {vdd} 1450.05n 0 1550n 0 1550.05n {vdd} 1650n {vdd} 1650.05n 0)
 VSEL2 SEL2_SRC 0 pwl(0n 0 100n 0 100.05n {vdd} 200n {vdd} 200.05n 0 300n 0 300.05n {vdd} 400n {vdd} 400.05n 0 850n 0 850.05n {vdd} 900n {vdd} 900.05n 0 950n 0 950.05n {vdd} 1000n {vdd} 1000.05n 0 1152.5n 0 1152.55n {vdd} 1250n {vdd} 1250.05n 0 1352.5n 0 1352.55n {vdd} 1355n {vdd} 1355.05n 0 1450n 0 1450.05n {vdd} 1452.5n {vdd} 1452.55n 0)
-VSEL3 SEL3_SRC 0 pwl(0n {vdd} 100n {vdd} 100.05n 0 400n 0 400.05n {vdd} 500n {vdd} 500.05n 0 800n 0 800.05n {vdd} 850n {vdd} 850.05n 0 1000n 0 1000.05n {vdd} 1050n {vdd} 1050.05n 0 1150n 0 1150.05n {vdd} 1152.5n {vdd} 1152.55n 0 1250n 0 1250.05n {vdd} 1252.5n {vdd} 1252.55n 0 1350n 0 1350.05n {vdd} 1352.5n {vdd} 1352.55n 0 1452.5n 0 1452.55n {vdd} 1455n {vdd} 1455.05n 0)
-VSEL4 SEL4_SRC 0 pwl(0n 0 500n 0 500.05n {vdd} 600n {vdd} 600.05n 0 700n 0 700.05n {vdd} 800n {vdd} 800.05n 0 1050n 0 1050.05n {vdd} 1150n {vdd} 1150.05n 0 1252.5n 0 1252.55n {vdd} 1350n {vdd} 1350.05n 0 1455n 0 1455.05n {vdd})
-VABOVE2 ABOVE2_SRC 0 pwl(0n 0 200n 0 200.05n {vdd} 300n {vdd} 300.05n 0 600n 0 600.05n {vdd} 700n {vdd} 700.05n 0 900n 0 900.05n {vdd} 950n {vdd} 950.05n 0 1355n 0 1355.05n {vdd} 1450n {vdd} 1450.05n 0)
-VABOVE3 ABOVE3_SRC 0 pwl(0n 0 100n 0 100.05n {vdd} 400n {vdd} 400.05n 0 600n 0 600.05n {vdd} 700n {vdd} 700.05n 0 850n 0 850.05n {vdd} 1000n {vdd} 1000.05n 0 1152.5n 0 1152.55n {vdd} 1250n {vdd} 1250.05n 0 1352.5n 0 1352.55n {vdd} 1452.5n {vdd} 1452.55n 0)
-VABOVE4 ABOVE4_SRC 0 pwl(0n {vdd} 500n {vdd} 500.05n 0 600n 0 600.05n {vdd} 700n {vdd} 700.05n 0 800n 0 800.05n {vdd} 1050n {vdd} 1050.05n 0 1150n 0 1150.05n {vdd} 1252.5n {vdd} 1252.55n 0 1350n 0 1350.05n {vdd} 1455n {vdd} 1455.05n 0)
+VSEL3 SEL3_SRC 0 pwl(0n {vdd} 100n {vdd} 100.05n 0 400n 0 400.05n {vdd} 500n {vdd} 500.05n 0 800n 0 800.05n {vdd} 850n {vdd} 850.05n 0 1000n 0 1000.05n {vdd} 1050n {vdd} 1050.05n 0 1150n 0 1150.05n {vdd} 1152.5n {vdd} 1152.55n 0 1250n 0 1250.05n {vdd} 1252.5n {vdd} 1252.55n 0 1350n 0 1350.05n {vdd} 1352.5n {vdd} 1352.55n 0 1452.5n 0 1452.55n {vdd} 1455n {vdd} 1455.05n 0 1650n 0 1650.05n {vdd})
+VSEL4 SEL4_SRC 0 pwl(0n 0 500n 0 500.05n {vdd} 600n {vdd} 600.05n 0 700n 0 700.05n {vdd} 800n {vdd} 800.05n 0 1050n 0 1050.05n {vdd} 1150n {vdd} 1150.05n 0 1252.5n 0 1252.55n {vdd} 1350n {vdd} 1350.05n 0 1455n 0 1455.05n {vdd} 1550n {vdd} 1550.05n 0)
+VABOVE2 ABOVE2_SRC 0 pwl(0n 0 200n 0 200.05n {vdd} 300n {vdd} 300.05n 0 600n 0 600.05n {vdd} 700n {vdd} 700.05n 0 900n 0 900.05n {vdd} 950n {vdd} 950.05n 0 1355n 0 1355.05n {vdd} 1450n {vdd} 1450.05n 0 1550n 0 1550.05n {vdd} 1650n {vdd} 1650.05n 0)
+VABOVE3 ABOVE3_SRC 0 pwl(0n 0 100n 0 100.05n {vdd} 400n {vdd} 400.05n 0 600n 0 600.05n {vdd} 700n {vdd} 700.05n 0 850n 0 850.05n {vdd} 1000n {vdd} 1000.05n 0 1152.5n 0 1152.55n {vdd} 1250n {vdd} 1250.05n 0 1352.5n 0 1352.55n {vdd} 1452.5n {vdd} 1452.55n 0 1550n 0 1550.05n {vdd} 1650n {vdd} 1650.05n 0)
+VABOVE4 ABOVE4_SRC 0 pwl(0n {vdd} 500n {vdd} 500.05n 0 600n 0 600.05n {vdd} 700n {vdd} 700.05n 0 800n 0 800.05n {vdd} 1050n {vdd} 1050.05n 0 1150n 0 1150.05n {vdd} 1252.5n {vdd} 1252.55n 0 1350n 0 1350.05n {vdd} 1455n {vdd} 1455.05n 0 1550n 0 1550.05n {vdd})
 
 * Give the codes standard-cell edges
 XBSEL1 SEL1 SEL1_SRC VDD 0 sg13g2_buf_2
@@ -59,7 +66,7 @@ XLSA4 ABOVE4 ABOVEH4 ABOVEB4 ABOVEC4 VMAX4 VDD 0 level_shifter
 
 XPOWER SELH1 SELH2 SELH3 SELH4 SELB1 SELB2 SELB3 SELB4 SELC1 SELC2 SELC3 SELC4
 + ABOVEH2 ABOVEH3 ABOVEH4 ABOVEB2 ABOVEB3 ABOVEB4 ABOVEC2 ABOVEC3 ABOVEC4
-+ VMAX1 VMAX2 VMAX3 VMAX4 VR1 VR2 VR3 VR4 OUT 0 power_stage
++ VMAX1 VMAX2 VMAX3 VMAX4 VR1P VR2P VR3P VR4P OUT 0 power_stage
 
 .save v(OUT) v(VR1) v(VR2) v(VR3) v(VR4)
 .save v(vmax1) v(vmax2) v(vmax3) v(vmax4)
@@ -68,10 +75,13 @@ XPOWER SELH1 SELH2 SELH3 SELH4 SELB1 SELB2 SELB3 SELB4 SELC1 SELC2 SELC3 SELC4
 .save v(xpower.out1) v(xpower.out2) v(xpower.out3) v(xpower.out4)
 .save @n.xpower.xsw1.xm1.nsg13_hv_pmos[ids] @n.xpower.xsw2.xm1.nsg13_hv_pmos[ids]
 .save @n.xpower.xsw3.xm1.nsg13_hv_pmos[ids] @n.xpower.xsw4.xm1.nsg13_hv_pmos[ids]
+.save i(vam1) i(vam2) i(vam3) i(vam4)
+.save @n.xpower.xbs3.xmc.nsg13_hv_pmos[ids] @n.xpower.xbs3.xmd.nsg13_hv_pmos[ids]
+.save @n.xpower.xbs4.xmc.nsg13_hv_pmos[ids] @n.xpower.xbs4.xmd.nsg13_hv_pmos[ids]
 
 .control
 set num_threads=1
-tran 0.1n 1550n
+tran 0.1n 1750n
 
 * Sign the switch currents, positive from the rail into OUT
 * PSP reports ids in its own source-to-drain sense, which follows the higher terminal,
@@ -107,7 +117,7 @@ echo "drop_mv = $&drop3"
 echo "drop_mv = $&drop4"
 
 * Measure dip and handover gap of every up-step
-foreach ts 100 200 600 800 850 900 1150 1350
+foreach ts 100 200 600 800 850 900 1150 1350 1550
   let tbefore = ($ts - 0.1) * 1e-9
   let tfrom = $ts * 1e-9
   let tto = ($ts + 25) * 1e-9
@@ -125,7 +135,7 @@ foreach ts 100 200 600 800 850 900 1150 1350
 end
 
 * Measure dead time of every down-step
-foreach ts 300 400 500 700 950 1000 1050 1250 1450
+foreach ts 300 400 500 700 950 1000 1050 1250 1450 1650
   let tfrom = $ts * 1e-9
   let tto = ($ts + 25) * 1e-9
   meas tran tidle integ idle from=$&tfrom to=$&tto
@@ -133,6 +143,76 @@ foreach ts 300 400 500 700 950 1000 1050 1250 1450
   echo "down-step at $ts ns"
   echo "dead_time_ns = $&dead"
 end
+
+* Read every well of an off switch late in each band entered by a down-step
+* The reading is the higher switch terminal minus the well, so a positive value is forward bias.
+foreach ts 395 495 595
+  let tread = $ts * 1e-9
+  meas tran w1 find v(vmax1) at=$&tread
+  meas tran w2 find v(vmax2) at=$&tread
+  meas tran w3 find v(vmax3) at=$&tread
+  meas tran w4 find v(vmax4) at=$&tread
+  meas tran r1 find v(xpower.rail1) at=$&tread
+  meas tran r2 find v(xpower.rail2) at=$&tread
+  meas tran r3 find v(xpower.rail3) at=$&tread
+  meas tran r4 find v(xpower.rail4) at=$&tread
+  meas tran o1 find v(xpower.out1) at=$&tread
+  meas tran o2 find v(xpower.out2) at=$&tread
+  meas tran o3 find v(xpower.out3) at=$&tread
+  meas tran o4 find v(xpower.out4) at=$&tread
+  meas tran g1 find v(xpower.gate1) at=$&tread
+  meas tran g2 find v(xpower.gate2) at=$&tread
+  meas tran g3 find v(xpower.gate3) at=$&tread
+  meas tran g4 find v(xpower.gate4) at=$&tread
+  echo "wells after the down-step, read at $ts ns"
+  let k = 1
+  while k le 4
+    let wk = w1 * (k eq 1) + w2 * (k eq 2) + w3 * (k eq 3) + w4 * (k eq 4)
+    let rk = r1 * (k eq 1) + r2 * (k eq 2) + r3 * (k eq 3) + r4 * (k eq 4)
+    let ok = o1 * (k eq 1) + o2 * (k eq 2) + o3 * (k eq 3) + o4 * (k eq 4)
+    let gk = g1 * (k eq 1) + g2 * (k eq 2) + g3 * (k eq 3) + g4 * (k eq 4)
+    if gk gt (wk - 0.4)
+      let high = (rk gt ok) * rk + (rk le ok) * ok
+      let err = (high - wk) * 1000
+      echo "offwell_forward_bias_mv = $&err"
+    end
+    let k = k + 1
+  end
+end
+
+* Follow switch 2 through the jumps from band 3 down to bands 0 and 1
+foreach ts 700 1450 1650
+  let tfrom = $ts * 1e-9
+  let tto = ($ts + 40) * 1e-9
+  let rail2 = v(xpower.rail2) - v(vmax2)
+  meas tran fbr2 max rail2 from=$&tfrom to=$&tto
+  let absw2 = abs(isw2)
+  meas tran isw2max max absw2 from=$&tfrom to=$&tto
+  let fbr2mv = fbr2 * 1000
+  let isw2ma = isw2max * 1000
+  echo "down-jump from band 3 at $ts ns"
+  echo "jump_vr2_minus_vmax2_mv = $&fbr2mv"
+  echo "jump_switch2_current_ma = $&isw2ma"
+end
+
+* Follow the passed wells and the OUT slew on the band 0 to 3 jump
+let outmax2 = v(xpower.out2) - v(vmax2)
+let outmax3 = v(xpower.out3) - v(vmax3)
+let outmax4 = v(xpower.out4) - v(vmax4)
+meas tran fbo2 max outmax2 from=600n to=640n
+meas tran fbo3 max outmax3 from=600n to=640n
+meas tran fbo4 max outmax4 from=600n to=640n
+let slew = deriv(v(OUT))
+meas tran slewmax max slew from=600n to=640n
+let fbo2mv = fbo2 * 1000
+let fbo3mv = fbo3 * 1000
+let fbo4mv = fbo4 * 1000
+let slewvns = slewmax * 1e-9
+echo "band 0 to 3 jump at 600 ns"
+echo "jump_out_minus_vmax2_mv = $&fbo2mv"
+echo "jump_out_minus_vmax3_mv = $&fbo3mv"
+echo "jump_out_minus_vmax4_mv = $&fbo4mv"
+echo "jump_out_slew_v_per_ns = $&slewvns"
 
 * Take reverse current of each switch while its gate is off
 let off1 = v(xpower.gate1) gt (v(vmax1) - 0.4)
@@ -178,6 +258,34 @@ echo "forward_bias_mv = $&fb1"
 echo "forward_bias_mv = $&fb2"
 echo "forward_bias_mv = $&fb3"
 echo "forward_bias_mv = $&fb4"
+* Hold bands 1 and 2 with neighbouring rails at opposite tolerances
+* The codes start in band 1 and hold band 2 from 100 ns, so short runs of the same deck serve.
+echo "band 1 held with VR3 at -3% and VR4 at +3%"
+alter VSRC3 = 1.94
+alter VSRC4 = 1.751
+tran 0.1n 95n
+let ic4 = @n.xpower.xbs4.xmc.nsg13_hv_pmos[ids] * 1000
+let id4 = @n.xpower.xbs4.xmd.nsg13_hv_pmos[ids] * 1000
+let back4 = -i(vam4) * 1000
+meas tran ic4avg avg ic4 from=60n to=95n
+meas tran id4avg avg id4 from=60n to=95n
+meas tran back4max max back4 from=60n to=95n
+echo "mixed_tie_mc4_ma = $&ic4avg"
+echo "mixed_tie_md4_ma = $&id4avg"
+echo "mixed_reverse_current_ma = $&back4max"
+echo "band 2 held with VR2 at -3% and VR3 at +3%"
+alter VSRC2 = 2.328
+alter VSRC3 = 2.06
+tran 0.1n 195n
+let ic3 = @n.xpower.xbs3.xmc.nsg13_hv_pmos[ids] * 1000
+let id3 = @n.xpower.xbs3.xmd.nsg13_hv_pmos[ids] * 1000
+let back3 = -i(vam3) * 1000
+meas tran ic3avg avg ic3 from=160n to=195n
+meas tran id3avg avg id3 from=160n to=195n
+meas tran back3max max back3 from=160n to=195n
+echo "mixed_tie_mc3_ma = $&ic3avg"
+echo "mixed_tie_md3_ma = $&id3avg"
+echo "mixed_reverse_current_ma = $&back3max"
 .endc
 
 .end

@@ -1,6 +1,6 @@
 * N-well selector for the top rail
 
-.subckt body_selector1 VR OUT VMAX VSS
+.subckt body_selector1 VR OUT VMAX GATE FLAG UP VSS
 * Hold the well while the ties are idle
 * Sized for leakage and well charge only
 XMA VMAX OUT VR VMAX sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
@@ -10,6 +10,36 @@ XMB VMAX VR OUT VMAX sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u p
 * OUT never rises above the top rail, so this tie is always on.
 * Carries the driver's turn-off current (about 90 mA peak) from the rail
 XMC VMAX VSS VR VMAX sg13_hv_pmos w=3000u l=0.4u ng=300 as=573p ad=570p ps=3135u pd=3114u
+
+* Divide the rail down by w
+XRT VR VT VSS rhigh w=1u l=2.8u b=0
+XRB VT VSS VSS rhigh w=1u l=64u b=0
+
+* Bias a replica of the sense device from the divided rail
+XMR1 G1 G1 VT VT sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XR1 G1 N1 VSS rhigh w=0.5u l=190u b=0
+XMN1 N1 N1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Sense OUT above the rail minus w
+* Equal density with the replica; the sink is four times the replica current.
+XMSU XU G1 OUT OUT sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMKU XU N1 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Buffer the sense output in the well domain
+XMNUB UPB XU VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPUB UPB XU VMAX VMAX sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNUP UP UPB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPUP UP UPB VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Flag the switch as on
+* The skew drops the flag with the gate about 1 V below the well, so that the release
+* through the other drivers lands just after this switch stops.
+XMNF1 F1 GATE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPF1 F1 GATE VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNF2 FLAGB F1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPF2 FLAGB F1 VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNF3 FLAG FLAGB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPF3 FLAG FLAGB VMAX VMAX sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * Decouple the well locally
 XCW VMAX VSS cap_cmim w=30u l=30u

@@ -1,18 +1,65 @@
 * Gate driver 2
 
-.subckt driver2 IN GATE VMAX VSS
-* Delay the turn-on edge
-* Long pull-down (1.25 um) delays turn-on; strong pull-up keeps turn-off fast
-XMN1 B IN VSS VSS sg13_hv_nmos w=4u l=1.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP1 B IN VMAX VMAX sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+.subckt driver2 SELH SELB GATE VMAX RAIL FLAG1 FLAG3 FLAG4 UP VSS
+* Wait for every other switch to stop
+* The select pulls GO up only while no other on flag is high. The flags sit in their
+* own well domains and only drive NMOS gates, so no level shifting is needed.
+XMPG GO SELB VMAX VMAX sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNG GO SELB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNF1 GO FLAG1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNF3 GO FLAG3 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNF4 GO FLAG4 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Buffer the release
+XMNG1 G1 GO VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPG1 G1 GO VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNG2 G2 G1 VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMPG2 G2 G1 VMAX VMAX sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+
+* Stop at once on the fast fall of SELH
+XMN1 B G2 NB VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMN1S NB SELH VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMP1 B G2 VMAX VMAX sg13_hv_pmos w=30u l=0.4u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMP1S B SELH VMAX VMAX sg13_hv_pmos w=30u l=0.4u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 
 * Buffer
 * About a tenth of the final stage
-XMN2 C B VSS VSS sg13_hv_nmos w=50u l=0.45u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-XMP2 C B VMAX VMAX sg13_hv_pmos w=140u l=0.4u ng=14 as=29.6p ad=26.6p ps=165.9u pd=145.3u
+* The pull-up draws from the rail, so a turn-on takes no charge from a well that
+* floats above the rail on a down-step.
+XMN2 C B VSS VSS sg13_hv_nmos w=120u l=0.45u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u
+XMP2 C B RAIL RAIL sg13_hv_pmos w=240u l=0.4u ng=24 as=44.2p ad=40.8p ps=268.8u pd=248.2u
 
 * Drive the switch gate
 * Edges under 1 ns into about 25 pF at ss with VR2 low
-XMN3 GATE C VSS VSS sg13_hv_nmos w=450u l=0.45u ng=45 as=87p ad=87p ps=477.4u pd=477.4u
-XMP3 GATE C VMAX VMAX sg13_hv_pmos w=1100u l=0.4u ng=110 as=212p ad=209p ps=1162u pd=1142u
+XMP3 GATE C VMAX VMAX sg13_hv_pmos w=1600u l=0.4u ng=160 as=275p ad=272p ps=1675u pd=1654u
+
+* Pull the gate fast down to the knee
+* The series PMOS stops conducting once the gate is a threshold above KNEE, where
+* the switch already carries the load current.
+XMN3 NK C VSS VSS sg13_hv_nmos w=450u l=0.45u ng=45 as=78.2p ad=78.2p ps=475.6u pd=475.6u
+XMK GATE KNEE NK VMAX sg13_hv_pmos w=1000u l=0.4u ng=100 as=173p ad=170p ps=1055u pd=1034u
+XRK1 VMAX KNEE VSS rhigh w=1u l=40u b=0
+XRK2 KNEE VSS VSS rhigh w=1u l=8u b=0
+XCK KNEE VSS cap_cmim w=30u l=30u
+
+* Slow the rest of the edge
+* A small pull-down against the Miller charge keeps OUT rising at about 0.5 V/ns.
+XMNS GATE C VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+
+* Pull the gate fully down once OUT is near the rail
+* Taken from C, so that it never fights the pull-up from the well.
+XMNE1 E C NE VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNE2 NE UP VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPE1 E C VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPE2 E UP VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNH1 H1 E VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPH1 H1 E VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNH2 H2 H1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+XMPH2 H2 H1 VMAX VMAX sg13_hv_pmos w=32u l=0.4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+* B releases the last stage at once on a turn-off.
+XMNH3 H3 H2 VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XMNH4 H3 B VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XMPH3 PH B RAIL RAIL sg13_hv_pmos w=160u l=0.4u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u
+XMPH4 H3 H2 PH RAIL sg13_hv_pmos w=160u l=0.4u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u
+XMNE GATE H3 VSS VSS sg13_hv_nmos w=450u l=0.45u ng=45 as=78.2p ad=78.2p ps=475.6u pd=475.6u
 .ends driver2

@@ -1,0 +1,105 @@
+* N-well selector for rail 3
+
+.subckt body_selector3 VR OUT VMAX GATE ABOVEB ABOVEC FLAG UP VSS
+* Hold the well while the ties are idle
+XMA VMAX OUT VR VMAX sg13_hv_pmos w=400u l=0.4u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+* Mb is wide because it alone holds an arriving well at OUT while both ties are vetoed.
+XMB VMAX VR OUT VMAX sg13_hv_pmos w=1000u l=0.4u ng=100 as=173p ad=170p ps=1055u pd=1034u
+
+* Bias a replica of the sense devices from the rail
+* The replica runs at about 60 nA/um, so the sense devices below stay in weak inversion
+* and their ratios set the offsets.
+XMR0 G0 G0 VR VR sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XR0 G0 N0 VSS rhigh w=0.5u l=85u b=0
+XMN0 N0 N0 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Sense OUT above the rail plus w
+* Ten times the replica density in the sense device trips it about 0.15 V above the rail.
+XMSH XH G0 OUT OUT sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMKH XH N0 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Divide the rail down by w
+XRT VR VT VSS rhigh w=1u l=4.5u b=0
+XRB VT VSS VSS rhigh w=1u l=62u b=0
+
+* Bias a second replica from the divided rail
+XMR1 G1 G1 VT VT sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XR1 G1 N1 VSS rhigh w=0.5u l=67u b=0
+XMN1 N1 N1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Sense OUT above the rail minus w
+* Equal density with the second replica; the sink is four times the replica current.
+XMSU XU G1 OUT OUT sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMKU XU N1 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Buffer the sense outputs in the well domain
+XMNUB UPB XU VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPUB UPB XU VMAX VMAX sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNUP UP UPB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPUP UP UPB VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Follow OUT past the rail without a sense delay
+* The gate sits one replica threshold below the rail, so this device conducts as soon as
+* OUT passes the rail and leaks about 12 uA from the well while OUT is below it.
+XMF VMAX G0 OUT VMAX sg13_hv_pmos w=200u l=0.4u ng=20 as=42p ad=38p ps=221.8u pd=207.6u
+
+* Flag the switch as on
+* The skew drops the flag with the gate about 1 V below the well, so that the release
+* through the other drivers lands just after this switch stops.
+XMNF1 F1 GATE VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMPF1 F1 GATE VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNF2 FLAGB F1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPF2 FLAGB F1 VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNF3 FLAG FLAGB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPF3 FLAG FLAGB VMAX VMAX sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+
+* Take ABOVE from the fast side of its shifter
+* The complementary output falls through the shifter's pull-down well before the
+* current-limited rise of ABOVEH. The core-side inverse overrides the weak pull-up, so
+* ABOVEF also falls at once when ABOVE does, and stays low in reset.
+XMNA ABOVEF ABOVEB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPA ABOVEF ABOVEB VMAX VMAX sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNC ABOVEF ABOVEC VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Enable the rail tie
+* On while OUT is below the rail plus w, and either the switch is on or no higher rail
+* is selected.
+XMNJ1 RAILON XH VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNJ2 RAILON FLAGB NJ VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNJ3 NJ ABOVEF VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPJ1 PJ XH VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPJ2 RAILON FLAGB PJ VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPJ3 RAILON ABOVEF PJ VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Buffer the rail tie enable
+XMNK RAILONB RAILON VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPK RAILONB RAILON VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNL RAILOND RAILONB VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMPL RAILOND RAILONB VMAX VMAX sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMNM TIEC RAILOND VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+XMPM TIEC RAILOND VMAX VMAX sg13_hv_pmos w=250u l=0.4u ng=25 as=49p ad=49p ps=269.8u pd=269.8u
+
+* Tie the well to the rail
+* Carries the driver's turn-off current (about 90 mA peak) from the rail
+XMC VMAX TIEC VR VMAX sg13_hv_pmos w=3000u l=0.4u ng=300 as=573p ad=570p ps=3135u pd=3114u
+
+* Enable the output tie
+* On while a higher rail is selected and OUT is above the rail minus w
+XMNQ1 OUTONB ABOVEF NQ VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNQ2 NQ XU VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPQ1 OUTONB ABOVEF VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPQ2 OUTONB XU VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Buffer the output tie enable
+XMNR OUTON OUTONB VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMPR OUTON OUTONB VMAX VMAX sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMNS TIEG OUTON VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+XMPS TIEG OUTON VMAX VMAX sg13_hv_pmos w=250u l=0.4u ng=25 as=49p ad=49p ps=269.8u pd=269.8u
+
+* Tie the well to the output
+* Carries the well and the off gate along with a 0.5 V/ns rise of OUT
+XMD VMAX TIEG OUT VMAX sg13_hv_pmos w=2000u l=0.4u ng=200 as=383p ad=380p ps=2097u pd=2076u
+
+* Decouple the well locally
+XCW VMAX VSS cap_cmim w=30u l=30u
+.ends body_selector3
