@@ -12,13 +12,15 @@ XMB VMAX VR OUT VMAX sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u p
 XMC VMAX VSS VR VMAX sg13_hv_pmos w=3000u l=0.4u ng=300 as=573p ad=570p ps=3135u pd=3114u
 
 * Divide the rail down by w
-XRT VR VT VSS rhigh w=1u l=2.8u b=0
+XRT VR VT VSS rhigh w=1u l=1.9u b=0
 XRB VT VSS VSS rhigh w=1u l=64u b=0
 
 * Bias a replica of the sense device from the divided rail
 XMR1 G1 G1 VT VT sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XR1 G1 N1 VSS rhigh w=0.5u l=190u b=0
+XR1 G1 N1 VSS rhigh w=0.5u l=63u b=0
 XMN1 N1 N1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Hold G1 to the rail against the gate capacitance of the sense device
+XCG1 G1 VR cap_cmim w=20u l=20u
 
 * Sense OUT above the rail minus w
 * Equal density with the replica; the sink is four times the replica current.
@@ -34,12 +36,8 @@ XMPUP UP UPB VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u
 * Flag the switch as on
 * The skew drops the flag with the gate about 1 V below the well, so that the release
 * through the other drivers lands just after this switch stops.
-XMNF1 F1 GATE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPF1 F1 GATE VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNF2 FLAGB F1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPF2 FLAGB F1 VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNF3 FLAG FLAGB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPF3 FLAG FLAGB VMAX VMAX sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMNF1 FLAG GATE VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPF1 FLAG GATE VMAX VMAX sg13_hv_pmos w=24u l=0.4u ng=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * Decouple the well locally
 XCW VMAX VSS cap_cmim w=30u l=30u

@@ -12,6 +12,9 @@ XMB VMAX VR OUT VMAX sg13_hv_pmos w=1000u l=0.4u ng=100 as=173p ad=170p ps=1055u
 XMR0 G0 G0 VR VR sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XR0 G0 N0 VSS rhigh w=0.5u l=48u b=0
 XMN0 N0 N0 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Hold G0 to the rail, because the gate capacitance of Mf and the sense device would
+* otherwise carry it up with a fast rise of OUT and blind both.
+XCG0 G0 VR cap_cmim w=45u l=45u
 
 * Sense OUT above the rail plus w
 * Ten times the replica density in the sense device trips it about 0.15 V above the rail.
@@ -19,24 +22,26 @@ XMSH XH G0 OUT OUT sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XMKH XH N0 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * Divide the rail down by w
-XRT VR VT VSS rhigh w=1u l=5.3u b=0
+XRT VR VT VSS rhigh w=1u l=3.6u b=0
 XRB VT VSS VSS rhigh w=1u l=61u b=0
 
 * Bias a second replica from the divided rail
 XMR1 G1 G1 VT VT sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XR1 G1 N1 VSS rhigh w=0.5u l=30u b=0
+XR1 G1 N1 VSS rhigh w=0.5u l=10u b=0
 XMN1 N1 N1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCG1 G1 VR cap_cmim w=20u l=20u
 
 * Sense OUT above the rail minus w
 * Equal density with the second replica; the sink is four times the replica current.
+* The replica runs at about 2 uA/um, so that the sense node slews fast on a rising OUT.
 XMSU XU G1 OUT OUT sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XMKU XU N1 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * Buffer the sense outputs in the well domain
-XMNUB UPB XU VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNUB UPB XU VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMPUB UPB XU VMAX VMAX sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNUP UP UPB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPUP UP UPB VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNUP UP UPB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMPUP UP UPB VMAX VMAX sg13_hv_pmos w=12u l=0.4u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * Follow OUT past the rail without a sense delay
 * The gate sits one replica threshold below the rail, so this device conducts as soon as
@@ -45,13 +50,12 @@ XMF VMAX G0 OUT VMAX sg13_hv_pmos w=200u l=0.4u ng=20 as=42p ad=38p ps=221.8u pd
 
 * Flag the switch as on
 * The skew drops the flag with the gate about 1 V below the well, so that the release
-* through the other drivers lands just after this switch stops.
-XMNF1 F1 GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMPF1 F1 GATE VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNF2 FLAGB F1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPF2 FLAGB F1 VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNF3 FLAG FLAGB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPF3 FLAG FLAGB VMAX VMAX sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* through the other drivers lands just after this switch stops. The flag drives the
+* other drivers directly to save two stages.
+XMNF1 FLAG GATE VSS VSS sg13_hv_nmos w=30u l=0.45u ng=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMPF1 FLAG GATE VMAX VMAX sg13_hv_pmos w=12u l=0.4u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMNF2 FLAGB FLAG VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPF2 FLAGB FLAG VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Take ABOVE from the fast side of its shifter
 * The complementary output falls through the shifter's pull-down well before the
@@ -74,10 +78,10 @@ XMPJ3 RAILON ABOVEF PJ VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=1
 * Buffer the rail tie enable
 XMNK RAILONB RAILON VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPK RAILONB RAILON VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNL RAILOND RAILONB VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMPL RAILOND RAILONB VMAX VMAX sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMNM TIEC RAILOND VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-XMPM TIEC RAILOND VMAX VMAX sg13_hv_pmos w=250u l=0.4u ng=25 as=49p ad=49p ps=269.8u pd=269.8u
+XMNL RAILOND RAILONB VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMPL RAILOND RAILONB VMAX VMAX sg13_hv_pmos w=80u l=0.4u ng=8 as=17p ad=14p ps=93.6u pd=83.2u
+XMNM TIEC RAILOND VSS VSS sg13_hv_nmos w=300u l=0.45u ng=30 as=54p ad=51p ps=331u pd=310u
+XMPM TIEC RAILOND VMAX VMAX sg13_hv_pmos w=500u l=0.4u ng=50 as=88p ad=85p ps=538u pd=518u
 
 * Tie the well to the rail
 * Carries the driver's turn-off current (about 90 mA peak) from the rail
@@ -91,10 +95,11 @@ XMPQ1 OUTONB ABOVEF VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps
 XMPQ2 OUTONB XU VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Buffer the output tie enable
-XMNR OUTON OUTONB VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMPR OUTON OUTONB VMAX VMAX sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMNS TIEG OUTON VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-XMPS TIEG OUTON VMAX VMAX sg13_hv_pmos w=250u l=0.4u ng=25 as=49p ad=49p ps=269.8u pd=269.8u
+* The last stage turns Md on within about 0.3 ns.
+XMNR OUTON OUTONB VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMPR OUTON OUTONB VMAX VMAX sg13_hv_pmos w=80u l=0.4u ng=8 as=17p ad=14p ps=93.6u pd=83.2u
+XMNS TIEG OUTON VSS VSS sg13_hv_nmos w=300u l=0.45u ng=30 as=54p ad=51p ps=331u pd=310u
+XMPS TIEG OUTON VMAX VMAX sg13_hv_pmos w=500u l=0.4u ng=50 as=88p ad=85p ps=538u pd=518u
 
 * Tie the well to the output
 * Carries the well and the off gate along with a 0.5 V/ns rise of OUT

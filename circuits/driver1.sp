@@ -4,30 +4,30 @@
 * Wait for every other switch to stop
 * The select pulls GO up only while no other on flag is high. The flags sit in their
 * own well domains and only drive NMOS gates, so no level shifting is needed.
-XMPG GO SELB VMAX VMAX sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPG GO SELB VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNG GO SELB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNF2 GO FLAG2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNF3 GO FLAG3 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNF4 GO FLAG4 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNF2 GO FLAG2 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMNF3 GO FLAG3 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMNF4 GO FLAG4 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 
 * Buffer the release
-XMNG1 G1 GO VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPG1 G1 GO VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNG2 G2 G1 VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMPG2 G2 G1 VMAX VMAX sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+XMNG1 G1 GO VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMPG1 G1 GO VMAX VMAX sg13_hv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMNG2 G2 G1 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=3 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+XMPG2 G2 G1 VMAX VMAX sg13_hv_pmos w=48u l=0.4u ng=5 as=9.79p ad=9.79p ps=59.64u pd=59.64u
 
 * Stop at once on the fast fall of SELH
-XMN1 B G2 NB VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-XMN1S NB SELH VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-XMP1 B G2 VMAX VMAX sg13_hv_pmos w=30u l=0.4u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-XMP1S B SELH VMAX VMAX sg13_hv_pmos w=30u l=0.4u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMN1 B G2 NB VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
+XMN1S NB SELH VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
+XMP1 B G2 VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XMP1S B SELH VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
 
 * Buffer
 * About a tenth of the final stage
 * The pull-up draws from the rail, so a turn-on takes no charge from a well that
 * floats above the rail on a down-step.
-XMN2 C B VSS VSS sg13_hv_nmos w=120u l=0.45u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u
-XMP2 C B RAIL RAIL sg13_hv_pmos w=240u l=0.4u ng=24 as=44.2p ad=40.8p ps=268.8u pd=248.2u
+XMN2 C B VSS VSS sg13_hv_nmos w=160u l=0.45u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u
+XMP2 C B RAIL RAIL sg13_hv_pmos w=320u l=0.4u ng=32 as=57.8p ad=54.4p ps=351.6u pd=330.9u
 
 * Drive the switch gate
 * Edges under 1 ns into about 33 pF at ss with VR1 low
@@ -39,14 +39,15 @@ XMP3 GATE C RAIL RAIL sg13_hv_pmos w=1600u l=0.4u ng=160 as=275p ad=272p ps=1675
 * The series PMOS stops conducting once the gate is a threshold above KNEE, where
 * the switch already carries the load current.
 XMN3 NK C VSS VSS sg13_hv_nmos w=450u l=0.45u ng=45 as=78.2p ad=78.2p ps=475.6u pd=475.6u
-XMK GATE KNEE NK VMAX sg13_hv_pmos w=1000u l=0.4u ng=100 as=173p ad=170p ps=1055u pd=1034u
-XRK1 VMAX KNEE VSS rhigh w=1u l=30u b=0
-XRK2 KNEE VSS VSS rhigh w=1u l=18u b=0
-XCK KNEE VSS cap_cmim w=30u l=30u
+XMK GATE KNEE NK VMAX sg13_hv_pmos w=600u l=0.4u ng=60 as=105p ad=102p ps=641.1u pd=620.4u
+XRK1 VMAX KNEE VSS rhigh w=1u l=37u b=0
+XRK2 KNEE VSS VSS rhigh w=1u l=11u b=0
+* The cap holds KNEE against the gate capacitance of the series PMOS.
+XCK KNEE VSS cap_cmim w=70u l=70u
 
 * Slow the rest of the edge
 * A small pull-down against the Miller charge keeps OUT rising at about 0.5 V/ns.
-XMNS GATE C VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+XMNS GATE C VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * Pull the gate fully down once OUT is near the rail
 * Taken from C, so that it never fights the pull-up from the well.
