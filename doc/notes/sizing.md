@@ -16,9 +16,7 @@ Every signal that reaches a switch therefore crosses from 1.2 V to the well doma
 
 ## Body selection
 
-Each n-well is held by a cross-coupled pair (Ma from the rail, Mb from OUT) at the higher of its rail and OUT, and state-driven ties close the dead band of one hv threshold that the pair leaves when OUT is near the rail. The rail tie Mc holds the well at the rail while the switch conducts, and the output tie Md holds it at OUT while OUT belongs above the rail. The driver swings between ground and the well, so an off switch stays off when OUT sits above its rail. Switch 1 has no rail above it, so it has no output tie.
-
-The power path that is built adds a third tie (Me, from OUT to the well, gated by the next rail down) and changes the enables of Mc and Md, as the design review table lists under its changes after the review.
+Each n-well is held by a cross-coupled pair (Ma from the rail, Mb from OUT) at the higher of its rail and OUT. The rail tie Mc and the output tie Md close the dead band of one hv threshold that the pair leaves when OUT is near the rail. Each tie is enabled by the decoder state and permitted by a local sense of OUT against the rail, and a statically biased device (Mf) follows OUT past the rail with no sense delay. The sensed power path note describes the selectors and the drivers' on-flag interlock. The driver swings between ground and the well, so an off switch stays off when OUT sits above its rail. Switch 1 has no rail above it, so it has no output tie.
 
 ## On-resistance
 
