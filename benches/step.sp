@@ -261,6 +261,9 @@ echo "forward_bias_mv = $&fb4"
 * Hold bands 1 and 2 with neighbouring rails at opposite tolerances
 * The codes start in band 1 and hold band 2 from 100 ns, so short runs of the same deck serve.
 echo "band 1 held with VR3 at -3% and VR4 at +3%"
+* Take each new operating point from a short supply ramp, because Newton does not
+* always converge from scratch at ss_cold with the rails apart.
+optran 0 0 0 0.1n 60n 20n
 alter VSRC3 = 1.94
 alter VSRC4 = 1.751
 tran 0.1n 95n
