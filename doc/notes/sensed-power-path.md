@@ -47,6 +47,7 @@ Every run below is a private run of the step bench at tt on the schematic power 
 | 11 | Md enable from the buffered UP, tie buffers tripled | 852 | 43.1 | 0.25 to 1.97 | 458 |
 | 12 | Md narrowed to 1200 um, slow pull-down of driver 1 narrowed to 10 um | 862 | 45.2 | 0.25 to 1.97 | 466 |
 | 13 (committed) | Md enable from the sense node again, Md back to 2000 um | 852 | 42.6 | 0.25 to 1.99 | 462 |
+| 14 (not kept) | Md also enabled while the switch's own flag is high and OUT is above VRn + w | 792 | 3.54 | 0.27 to 2.03 | 460 |
 
 Run 1 showed that the full pull-down, enabled from GO, came on before the final pull-up had stopped. The pull-up draws from the well, so the well of a switch arriving from above fell by about 1 V. Run 3 fixed this by enabling the full pull-down from C. Run 2 moved the charge of the buffer stage onto the rail pin, which you must keep, because the well floats on a down-step until OUT falls below VRn + w.
 
@@ -54,13 +55,15 @@ In run 3 the turn-off was 2 ns late. The core-side SELC could not overpower the 
 
 Run 8 found that the gate capacitance of Mf and of the sense devices carried G0 and G1 up with a rising OUT, so neither the sense nor Mf acted on the band 0 to 3 jump. Run 9 decoupled both nodes to their rail. The same run found that KNEE followed the falling gate of switch 1 down by 0.9 V, so the fast phase never stopped, and a 70 um by 70 um cmim now holds it.
 
+Run 14 tried to give a switch arriving from above, or a middle level cancelled on a fast down-jump, its gate charge from OUT through Md. It lowered VR2 - VMAX2 on the three-level down-jump from 852 to 792 mV only, and with VR2 at -3% and VR3 at +3% in band 2 it let 1.94 mA flow back into the VR3 pin, so it was not kept.
+
 ## Remaining
 
 These cases still miss their rows in run 13.
 
 | Case | Figure at tt | Cause |
 |---|---|---|
-| Three-level down-jump from band 3 (1450 ns) | VR2 - VMAX2 852 mV, 43 mA in switch 3 | Switch 2 gets a 2.5 ns select pulse. Its turn-on and turn-off draw charge from its well, which floats because above[2] is low and OUT is above VR2 + w, so the rules permit neither tie. Mb and Mf alone cannot hold it. |
+| Three-level down-jump from band 3 (1450 ns), and the same shape at 407 ns of the record | VR2 - VMAX2 852 mV, 43 mA in switch 3, 727 mV in the record at tt | Switch 2 gets a 2.5 ns select pulse. Its turn-on and turn-off draw charge from its well, which floats because above[2] is low and OUT is above VR2 + w, so the rules permit neither tie. Mb and Mf alone cannot hold it. |
 | Band 0 to 3 jump | OUT - VMAX3 462 mV, OUT - VMAX2 402 mV | The UP sense fires about 0.45 ns after OUT crosses VRn - w, and Md conducts about 0.6 ns later. At 0.64 V/ns OUT passes the rail by 0.4 V in that time, and Mf is limited to 200 um by its 20 uA leakage. |
 | Dead time | 0.25 to 1.99 ns | The single steps into and out of rail 4 take 1.04 to 1.12 ns, because the flag and the release of the 1.7 V domain are slow. The two- and three-level jumps add the middle switch's own turn-on and turn-off. |
 | Handover gap | 1.09 to 1.52 ns on the single up-steps, 2.34 ns from rail 4 to rail 3, up to 8 ns on the three-level down-jump | The dead time and the slow second slope. |
