@@ -67,3 +67,15 @@ These cases still miss their rows in run 13.
 | Band 0 to 3 jump | OUT - VMAX3 462 mV, OUT - VMAX2 402 mV | The UP sense fires about 0.45 ns after OUT crosses VRn - w, and Md conducts about 0.6 ns later. At 0.64 V/ns OUT passes the rail by 0.4 V in that time, and Mf is limited to 200 um by its 20 uA leakage. |
 | Dead time | 0.25 to 1.99 ns | The single steps into and out of rail 4 take 1.04 to 1.12 ns, because the flag and the release of the 1.7 V domain are slow. The two- and three-level jumps add the middle switch's own turn-on and turn-off. |
 | Handover gap | 1.09 to 1.52 ns on the single up-steps, 2.34 ns from rail 4 to rail 3, up to 8 ns on the three-level down-jump | The dead time and the slow second slope. |
+
+## Power-up
+
+The power-up bench (three runs, 330 us) was run on this power path outside the configuration, because it needs about 32 CPU-minutes at tt and signoff stops a run after 30 minutes. The ss_hot run covers the first run only (0 to 110 us). Every figure is from the schematic bank and the schematic power path, read by the bench's own measurement script.
+
+| Figure | tt, runs 1 to 3 | ss_hot, run 1 |
+|---|---|---|
+| Off current, worst switch (mA) | 0.114 (switch 4, RST_N release in run 3) | 0.0028 |
+| Settled n-well error (mV) | 0.071 | 0.096 |
+| Forward bias (mV) | 356 (switch 3 output junction, 274.0 us) | 179 |
+
+PG rises and falls in every run without a stop. The forward bias at tt misses its 300 mV limit once, when RST_N is released in band 3 and OUT rises from 0 V past all three lower rails. It is the band 0 to 3 case above with a longer rise.
