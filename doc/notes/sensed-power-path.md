@@ -70,12 +70,12 @@ These cases still miss their rows in run 13.
 
 ## Power-up
 
-The power-up bench (three runs, 330 us) was run on this power path outside the configuration, because it needs about 32 CPU-minutes at tt and signoff stops a run after 30 minutes. The ss_hot run covers the first run only (0 to 110 us). Every figure is from the schematic bank and the schematic power path, read by the bench's own measurement script.
+The power-up bench (three runs, 330 us) was run on this power path outside the configuration, because it needs about 32 CPU-minutes at tt and signoff stops a run after 30 minutes. The ss_hot and ff_cold runs cover the first run only (0 to 110 us). Every figure is from the schematic bank and the schematic power path, read by the bench's own measurement script.
 
-| Figure | tt, runs 1 to 3 | ss_hot, run 1 |
-|---|---|---|
-| Off current, worst switch (mA) | 0.114 (switch 4, RST_N release in run 3) | 0.0028 |
-| Settled n-well error (mV) | 0.071 | 0.096 |
-| Forward bias (mV) | 356 (switch 3 output junction, 274.0 us) | 179 |
+| Figure | tt, runs 1 to 3 | ss_hot, run 1 | ff_cold, run 1 |
+|---|---|---|---|
+| Off current, worst switch (mA) | 0.114 (switch 4, RST_N release in run 3) | 0.0028 | 0.00045 |
+| Settled n-well error (mV) | 0.071 | 0.096 | 0.058 |
+| Forward bias (mV) | 356 (switch 3 output junction, 274.0 us) | 179 | 242 |
 
 PG rises and falls in every run without a stop. The forward bias at tt misses its 300 mV limit once, when RST_N is released in band 3 and OUT rises from 0 V past all three lower rails. It is the band 0 to 3 case above with a longer rise.
