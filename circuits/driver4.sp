@@ -1,18 +1,36 @@
 * Gate driver 4
 
-.subckt driver4 IN GATE VMAX VSS
-* Delay the turn-on edge
-* Short delay only, because the 1.7 V level shifter is already the slowest
-XMN1 B IN VSS VSS sg13_hv_nmos w=24u l=0.7u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-XMP1 B IN VMAX VMAX sg13_hv_pmos w=30u l=0.4u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+.subckt driver4 SELH SELB GATE VMAX RAIL FLAG1 FLAG2 FLAG3 VSS
+* Wait for every other switch to stop
+* The select pulls GO up only while no other on flag is high. The flags sit in their
+* own well domains and only drive NMOS gates, so no level shifting is needed.
+XMPG GO SELB VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNG GO SELB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNF1 GO FLAG1 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMNF2 GO FLAG2 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMNF3 GO FLAG3 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+
+* Buffer the release
+XMNG1 G1 GO VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMPG1 G1 GO VMAX VMAX sg13_hv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMNG2 G2 G1 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=3 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+XMPG2 G2 G1 VMAX VMAX sg13_hv_pmos w=48u l=0.4u ng=5 as=9.79p ad=9.79p ps=59.64u pd=59.64u
+
+* Stop at once on the fast fall of SELH
+XMN1 B G2 NB VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
+XMN1S NB SELH VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
+XMP1 B G2 VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XMP1S B SELH VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
 
 * Buffer
 * About a tenth of the final stage
-XMN2 C B VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-XMP2 C B VMAX VMAX sg13_hv_pmos w=300u l=0.4u ng=30 as=60p ad=57p ps=332u pd=311.4u
+* The pull-up draws from the rail, so a turn-on takes no charge from a well that
+* floats above the rail on a down-step.
+XMN2 C B VSS VSS sg13_hv_nmos w=160u l=0.45u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u
+XMP2 C B RAIL RAIL sg13_hv_pmos w=400u l=0.4u ng=40 as=71.4p ad=68p ps=434.3u pd=413.6u
 
 * Drive the switch gate
 * Edges under 1 ns into about 20 pF at ss with VR4 low
-XMN3 GATE C VSS VSS sg13_hv_nmos w=600u l=0.45u ng=60 as=117p ad=114p ps=643.4u pd=622.8u
-XMP3 GATE C VMAX VMAX sg13_hv_pmos w=1600u l=0.4u ng=160 as=307p ad=304p ps=1681u pd=1661u
+XMP3 GATE C VMAX VMAX sg13_hv_pmos w=1600u l=0.4u ng=160 as=275p ad=272p ps=1675u pd=1654u
+XMN3 GATE C VSS VSS sg13_hv_nmos w=600u l=0.45u ng=60 as=105p ad=102p ps=641.1u pd=620.4u
 .ends driver4
