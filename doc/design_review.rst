@@ -179,3 +179,113 @@ their rows say and then reverted, so every finding stays open on the sign-off pe
 The reviewer found sound: driver 1's pull-up on VR1, since OUT stays at or below VR2 whenever VR1
 is low, Me on down-steps, which never pulls a well below its rail, Me's idle leakage (tens of uA at
 ff_hot), and device stress, since no node rises above VR1 at +3% (3.296 V).
+
+The sensed power path now in the design replaces Me and the state-timed ties, as findings 15
+to 20 below describe, so these four rows are now covered there. Finding 11 is removed with Me,
+whose gate on the next rail down let it conduct while that rail was absent. For finding 12, Mc is
+permitted only while OUT is below VRn + w and is released once above[n] is high and the switch is
+off. For finding 13, a statically biased output-side device Mf and a wider Mb (1000 um) carry an
+arriving well. For finding 14, the on-flag interlock replaces the delay-set dead time. The rows
+that cover findings 13 and 14 (``step_forward_bias``, ``step_reverse_current``,
+``step_dead_time``, ``step_handover_gap``) are still missed and stay on the pending list with
+their figures.
+
+Review of the revised power path
+--------------------------------
+
+After the first landing the body selection and the dead time were changed again (ties enabled by
+the state and permitted by a local sense of OUT, an on-flag interlock in the drivers), the drawn
+bank got its own configuration, and the changed plan was reviewed. One review came as a written
+list of cases from the plan and the specification (findings 15 to 17). One reviewer read the
+requirements, the changed plan and the first landing's figures and worked cases by hand
+(findings 18 to 21). A record of another seed, played on the first landing, gave finding 22.
+Findings 11 to 14 above are closed by the same rebuild, as their rows now say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Rails up, pg rises with ENV in band 1 and OUT still at 0 V. above[4] turns the output tie
+       Md4 on, VMAX4 and gate 4 fall toward 0 V within about 1 ns, and switch 4 conducts far more
+       than 1 mA from VR4 with its junction forward biased. In band 3 switches 2 to 4 do the same.
+     - blocker
+     - Every tie is enabled by the state and permitted by a local sense of OUT against VRn. Md
+       conducts only while OUT is above VRn - w.
+     - Power-up bench (``benches/powerup.sp``), pg rise in bands 1 and 3, rows ``powerup_off_current``
+       and ``powerup_forward_bias``. Md is permitted by the UP sense of each selector
+       (``circuits/body_selector2.sp`` to ``body_selector4.sp``).
+   * - 16
+     - Band 1 to band 0. OUT settles at 1.63 V, 0.37 V under VR3 and inside the pair's dead band,
+       with above[3] low and the rail tie released, so VMAX3 and gate 3 drift below VR3.
+     - major
+     - While a switch is off, a tie holds its well at the higher of VRn and OUT. A well may float
+       only briefly, above both terminals.
+     - Step bench, every off-switch well read late in bands 0, 1 and 2 after a down-step, row
+       ``step_offwell_forward_bias``.
+   * - 17
+     - The specification sets settling with the bank extracted. 27 ns on the schematic bank plus
+       about 4 ns of wiring on the comparators and shifter latches would miss 30 ns unseen.
+     - major
+     - Every whole-circuit bench simulates the extracted bank through its layout key, and the bank
+       has a configuration of kind analog.
+     - ``signoff/ortdss.toml`` lists comparator_bank as a leaf with its layout, so row ``settling`` is
+       judged on the extracted bank. ``signoff/comparator_bank.toml`` (kind analog) holds DRC, LVS and
+       the threshold rows.
+   * - 18
+     - RST_N asserted in band 3 at tt. OUT falls from 3.04 to 2.1 V in 4.6 ns while a replica
+       node discharged by 1 uA falls 0.15 to 0.3 V, so Md2 stays on, drags VMAX2 down with OUT,
+       and switch 2 conducts about 60 mA as a diode for 10 to 30 ns.
+     - blocker
+     - The sense follows OUT both ways, with w plus slew times sense delay within 0.25 V, and Md
+       is also disarmed by above[n] low.
+     - Step bench, jumps from band 3 to bands 1 and 0 printing VR2 - VMAX2 and switch 2 current, rows
+       ``step_forward_bias`` and ``step_reverse_current``. Power-up bench, RST_N asserted in band 3,
+       row ``powerup_forward_bias``. Still open: a middle level cancelled on a fast down-jump leaves
+       the well of the middle switch with no tie (sensed power path note).
+   * - 19
+     - pg rises in band 3 with OUT at 0 V. OUT passes VR4 at about 2 V/ns, and 0.3 ns of sense
+       delay leaves OUT 0.4 to 0.5 V above VMAX4 before Md4 acts.
+     - blocker
+     - A statically biased output-side device conducts as OUT passes VRn, with no delay. Mc of an
+       off switch is released once above[n] is high. The turn-on edge has two slopes, fast until
+       the switch carries the load, then about 0.5 V/ns.
+     - Step bench, band 0 to band 3 printing OUT - VMAXn and the OUT slew, and the band 3 power-up
+       run, rows ``step_forward_bias`` and ``powerup_forward_bias``. Still open: sense and tie
+       together take about 1 ns, so OUT passes the rail by about 0.4 V (sensed power path note).
+   * - 20
+     - VR3 at 1.94 V and VR4 at 1.751 V at ss_hot. In band 1 OUT is 1.874 V, inside switch 4's
+       window, so Mc4 and Md4 carry 13 mA from OUT into VR4 for the whole dwell (20 mA at tt).
+       The device-current probe misses it.
+     - major
+     - Mc is released once above[n] is high and switch n's on flag is low. Rails vary
+       independently within 3%.
+     - Step bench, bands 1 and 2 held with VR3 -3% and VR4 +3% and with VR2 -3% and VR3 +3%, printing
+       tie currents and rail-pin currents, row ``step_mixed_reverse_current``. The row still misses at tt
+       and ss_hot (1.93 mA into the VR3 pin in band 2), so the planted fault
+       ``tests/faults/rail_tie_release.patch``, which removes the release, is listed and not yet judged.
+   * - 21
+     - Dropping the bank's schematic blocks from the models configuration leaves the threshold
+       rows, the pair margins and the comparator delays with no netlist.
+     - major
+     - Every row keeps running. The threshold rows simulate the extracted bank, the comparator
+       bench keeps the schematic comparator, and the analog configuration carries the three
+       threshold rows at three corners.
+     - Both ``signoff run`` configurations report every comparator row: the threshold rows on the
+       extracted bank in both, the pair margins and delays on the schematic comparator
+       (``benches/comparator_cm.sp``).
+   * - 22
+     - ENV falls from band 3 to 11 mV past the 0.70 V down-trip in one fast edge and returns
+       about 40 ns later. The optional crossing comes after the required ones of the same edge,
+       so the step accepts one level only, and a correct output reads as one missed step.
+     - major
+     - An optional crossing within 30 ns of a required step, before or after it, adds its level
+       to the levels that step accepts.
+     - ``tests/test_record_measure.py``: the fast fall from band 3 that passes the 0.695 V down-trip
+       by 11 mV and returns 40 ns later, and its mirror on the way up, each with a correct, a
+       further-level and a short output.

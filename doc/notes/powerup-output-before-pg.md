@@ -1,5 +1,7 @@
 # Output driven while PG is low
 
+This note describes the power path of the first landing, whose body selectors (one shared file) gated the passing-jump tie Me from the next rail down. The sensed body selectors that replace it have no Me, and their rail tie is permitted only while OUT is below VRn + w. The power-up figures of the sensed power path are in the README.
+
 ## Symptom
 
 In the second power-up run (rails up in descending order and down in ascending order, ENV in band 1) OUT rises to between 1.29 and 1.49 V while PG is low, at every corner. PG is low, so every select is low and no switch should conduct. The output reaches its peak as VR2 ramps up with VR3 and VR4 still at 0 V (near 135 us) and again as VR2 ramps down after VR3 and VR4 (near 195 us).

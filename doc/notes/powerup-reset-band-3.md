@@ -1,5 +1,7 @@
 # RST_N in band 3 during power-up
 
+This note describes the power path of the first landing. The sensed body selectors that replace it are described in the sensed power path note, and their power-up figures are in the README.
+
 ## Symptom
 
 The third power-up run holds ENV in band 3 and asserts RST_N from 270 to 274 us with every rail up. Both edges forward bias the output junction of switch 4, the switch furthest below the output.
