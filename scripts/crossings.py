@@ -98,8 +98,10 @@ def write_report(path, crossings, results, bench_of, head):
         "# Corner crossings",
         "",
         "The shortest bench of each block is run once at the crossings of the specification's ranges "
-        "that the sign-off corners leave out. These runs are outside CI. Every figure below comes from "
-        f"the schematic, on commit {head}, and the verdicts are the ones that `signoff sim` printed.",
+        f"that the sign-off corners leave out. These runs are outside CI, on commit {head}, and the "
+        "verdicts are the ones that `signoff sim` printed. The comparator and step benches simulate "
+        "schematic blocks. The threshold and drop benches simulate the extracted comparator bank, as "
+        "every whole-circuit bench of `signoff/ortdss.toml` does, with the power stage as schematic.",
         "",
         "You can repeat the whole set with `make crossings`, which runs at most two simulations at once "
         f"and rewrites this page. The corners are defined in `{CONFIG}`. The step and drop benches take "
