@@ -1,8 +1,5 @@
 # Power-up measurement tests
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +7,7 @@ import pytest
 
 import powerup_measure as pm
 from synthetic import US, powerup_record, write_powerup
+from post_script import run_post
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -196,12 +194,7 @@ def test_bad_file_fails(name, message):
 
 
 def run(folder):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "scripts/powerup_measure.py"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return run_post("scripts/powerup_measure.py", folder)
 
 
 def test_command_prints_every_figure(tmp_path):

@@ -1,8 +1,5 @@
 # Record measurement tests
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +8,7 @@ import pytest
 import record_measure as rm
 import record_schedule as schedule
 from synthetic import LEVELS, Output, crossing, hold_points, overshoot, record, staircase, write
+from post_script import run_post
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -383,12 +381,7 @@ def test_short_record_fails():
 # Command line
 
 def run(folder):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "scripts/record_measure.py"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return run_post("scripts/record_measure.py", folder)
 
 
 def test_command_prints_every_figure(tmp_path):
