@@ -9,7 +9,6 @@ import powerup_measure as pm
 from synthetic import US, powerup_record, write_powerup
 from post_script import run_post
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 NS = 1e-9
 

@@ -10,7 +10,6 @@ import record_schedule as schedule
 from synthetic import LEVELS, Output, crossing, hold_points, overshoot, record, staircase, write
 from post_script import run_post
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 NS = 1e-9
 DELAY = 10.0

@@ -5,8 +5,11 @@ handset power amplifier. It steers the PA drain (OUT) to one of four external ra
 and 1.7 V) as the scaled envelope (ENV) crosses 0.70, 0.80 and 0.90 V. Three continuous-time
 comparators compare ENV with an rppd ladder, a synthesized decoder turns their thermometer code into
 a one-hot select, and level shifters and tapered drivers operate four sg13_hv PMOS switch arrays.
-Each switch sits in its own n-well, which a body selector holds at the higher of its rail and OUT.
-A rail monitor keeps every switch off until all four rails are up.
+Each switch sits in its own n-well. Its body selector holds the well at the higher of its rail and
+OUT, with ties that the decoder state enables and a local sense of OUT against the rail permits. An
+on-flag interlock in the drivers sets the break-before-make dead time. A rail monitor keeps every
+switch off until all four rails are up. The comparator bank (ladder, bias, comparators, rail monitor
+and the seven level shifters) is drawn from the kit's PCells and simulated extracted.
 
 The design carries the four-level DSS modulator of "Four-Level Dynamic Supply Switching Modulator
 Using Two Single-Inductor Dual-Output DC-DC Converters for LTE Power Amplifier" (section II, circuit
@@ -16,64 +19,104 @@ rails are outside this IP.
 ## Block diagram
 
 ```
- ENV ──┬───────────────────────────┐
+                      comparator_bank (drawn)
+ ENV ──┬──────────────────────────────┐
  VREF ─┴─ ladder ─ comparators x3 ─ T1..T3 ─┐
- VR1..VR4 ─ rail monitor ─ PG ──────────────┼─ decoder ─ SEL1..4, ABOVE2..4   (1.2 V)
-                                  RST_N ────┘                 │
-                                    level shifters x7 (0 to VMAXn)
-                                                              │
-  VRn ─┬─ body selector n ─ VMAXn ─ driver n ─ GATEn          │
-       └──────── switch n (sg13_hv PMOS, n-well VMAXn) ────── OUT ── PA drain
+ VR1..VR4 ─ rail monitor ─ PG ───────────────┼─ decoder ─ SEL1..4, ABOVE2..4   (1.2 V)
+                                   RST_N ────┘                 │
+                             level shifters x7 (0 to VMAXn) ◄──┘
+                                                               │
+  VRn ─┬─ body selector n (sense of OUT) ─ VMAXn ─ driver n (interlock) ─ GATEn
+       └──────── switch n (sg13_hv PMOS, n-well VMAXn) ─────── OUT ── PA drain
 ```
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads), simulated by
-ngspice 45 in the run `signoff run signoff/ortdss.toml` of this landing, at the corners tt, ss_hot,
-ss_cold, ff_hot and ff_cold. Nothing is extracted yet, and the model does not exist yet. Every row
-not met is listed with its reason in `signoff/pending`, which CI prints.
+Every figure below comes from the run `signoff run signoff/ortdss.toml` of this landing (clean clone of this landing, with an empty HOME),
+simulated by ngspice 45 at the corners tt, ss_hot, ss_cold, ff_hot and ff_cold. The comparator bank
+is the extracted layout in every whole-circuit bench (record, drop, quiescent, powerup, threshold).
+The power stage (drivers, body selectors, switches) is the schematic with estimated wire loads, and
+the step and comparator_cm benches simulate schematic blocks alone. The model does not exist yet.
+Every row not met is listed with its reason in `signoff/pending`, which CI prints.
 
-| Row | Specification | At tt | Worst corner | Status |
-|---|---|---|---|---|
-| function_typical | 0 missed or extra steps on the 2 us record at tt | 0 (16 required, 3 optional) | | met |
-| function | 0 at every corner | 0 | 0 at every corner | met |
-| drop | at most 100 mV, worst rail | 53.8 mV | 68.5 mV (ss_hot) | met |
-| settling | at most 30 ns | 14.9 ns | 18.2 ns (ss_hot) | met |
-| bbm_dip | at most 300 mV | 116 mV | 154 mV (ff_hot) | met |
-| efficiency | at least 88% at tt | 96.3% | | met |
-| threshold_error_070 | within 15 mV, 3 sigma of 30 samples at tt | -6.3 mV | | met |
-| threshold_error_080 | within 15 mV, 3 sigma of 30 samples at tt | -6.5 mV | | met |
-| threshold_error_090 | within 15 mV, 3 sigma of 30 samples at tt | -8.0 mV | | met |
-| quiescent | at most 0.5 mW at tt | 0.160 mW | | met |
-| powerup_off_current | at most 1 mA | not measured | | open: the bench stops at the PG edge |
-| powerup_nwell | at most 50 mV | not measured | | open: the bench stops at the PG edge |
-| model_agreement | within 2 points | | | open: model not built |
-| model_efficiency_20us | at least 93% (stretch) | | | open: model not built |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | | | open: not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | | | open: not built |
+| Row | Specification | At tt | Worst corner | Netlist | Status |
+|---|---|---|---|---|---|
+| function_typical | 0 missed or extra steps on the 2 us record at tt | 0 (16 required, 3 optional) | | extracted bank | met |
+| function | 0 at every corner | 0 | FUNC | extracted bank | STFUNC |
+| drop | at most 100 mV, worst rail | 53.8 mV | 68.5 mV (ss_hot) | extracted bank | met |
+| settling | at most 30 ns | 19.6 ns | SETTLE | extracted bank | STSETTLE |
+| bbm_dip | at most 300 mV | 137 mV | DIP | extracted bank | STDIP |
+| efficiency | at least 88% at tt | 95.6% | | extracted bank | met |
+| threshold_error_070 | within 15 mV, 3 sigma of 30 samples at tt | -6.75 mV | | extracted bank | met |
+| threshold_error_080 | within 15 mV, 3 sigma of 30 samples at tt | -7.05 mV | | extracted bank | met |
+| threshold_error_090 | within 15 mV, 3 sigma of 30 samples at tt | -7.52 mV | | extracted bank | met |
+| quiescent | at most 0.5 mW at tt | 0.161 mW | | extracted bank | met |
+| powerup_off_current | at most 1 mA | 0.115 mA | 5.85 mA (ss_cold) | extracted bank | open |
+| powerup_nwell | at most 50 mV | 0.071 mV | 0.099 mV (ff_hot) | extracted bank | met |
+| model_agreement | within 2 points | | | | open: model not built |
+| model_efficiency_20us | at least 93% (stretch) | | | | open: model not built |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | | | | open: not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | | | | open: not built |
 
 The project adds its own rows for the limits that the design review set, judged in the same run.
 
-| Row | Limit | At tt | Worst corner | Status |
-|---|---|---|---|---|
-| step_forward_bias | at most 300 mV | 469 mV | 692 mV (ss_hot) | open |
-| step_reverse_current | at most 1 mA | 0.93 mA | 5.72 mA (ss_cold) | open |
-| step_handover_gap | at most 1.5 ns | 3.60 ns | 5.94 ns (ss_hot) | open |
-| step_dead_time | 0.2 to 0.8 ns | 0 to 0.79 ns | 0 to 3.30 ns | open |
-| record_forward_bias | at most 300 mV | 178 mV | 469 mV (ff_cold) | open |
-| powerup_forward_bias | at most 300 mV | not measured | | open |
-| comparator_pair_margin_070, _090 | at least 0 mV | 156 mV, 158 mV | -5.1 mV, -0.4 mV (ss_hot) | open |
-| comparator_delay_rise, _fall | at most 10 ns at ss_cold | | 3.1 ns, 7.6 ns | met |
+| Row | Limit | At tt | Worst corner | Netlist | Status |
+|---|---|---|---|---|---|
+| step_forward_bias | at most 300 mV | 852 mV | 914 mV (ff_cold) | schematic | open |
+| step_reverse_current | at most 1 mA | 42.6 mA | 45.6 mA (ff_hot) | schematic | open |
+| step_handover_gap | at most 1.5 ns | 3.91 ns | 4.03 ns (ff_hot) | schematic | open |
+| step_dead_time | 0.2 to 0.8 ns | 0.25 to 1.99 ns | 0.006 to 3.07 ns | schematic | open |
+| step_offwell_forward_bias | at most 300 mV | 0.07 mV | 0.098 mV (ff_hot) | schematic | met |
+| step_mixed_reverse_current | at most 1 mA | 1.93 mA | 1.93 mA (tt), met at ss_cold, ff_hot, ff_cold | schematic | open |
+| record_forward_bias | at most 300 mV | 866 mV | 913 mV (ff_cold) | extracted bank | open |
+| powerup_forward_bias | at most 300 mV | 358 mV | 566 mV (ss_cold) | extracted bank | open |
+| comparator_pair_margin_070, _090 | at least 0 mV | 179 mV, 181 mV | 21.7 mV, 26.4 mV (ss_hot) | schematic comparator | met |
+| comparator_delay_rise, _fall | at most 10 ns at ss_cold | | 0.68 ns, 5.59 ns | schematic comparator | met |
+
+signoff prints "on the schematic" beside every row of this configuration, also where the run
+simulates the extracted bank (each run's cells.spice names "comparator_bank, extracted by Magic").
+The Netlist column above says what was simulated, and `signoff/pending` carries this as a 'tool:'
+row.
+
+The drawn bank has its own configuration, `signoff/comparator_bank.toml`, judged in the same CI run.
+
+| Check or row | Limit | Result | Worst corner |
+|---|---|---|---|
+| DRC (kit deck, density and antenna rules not run) | 0 errors | 0 | |
+| LVS | match | match | |
+| threshold_error_070 | within 15 mV, 3 sigma of 30 samples | -7.68 mV | ff_hot (tt, ss_cold, ff_hot run) |
+| threshold_error_080 | within 15 mV, 3 sigma of 30 samples | -7.97 mV | ff_hot |
+| threshold_error_090 | within 15 mV, 3 sigma of 30 samples | -8.54 mV | ff_hot |
+| cell area | | 80242 um2 (570.7 by 142.1 um) | |
+
+This configuration ends SIGNOFF PASS. The drawing, the comparators' slower loops once extracted,
+and the per-corner threshold figures are in the bank layout note (`doc/notes/bank-layout.md`).
 
 ![The 2 us record at tt: ENV with its thresholds, and OUT with the four n-wells](doc/record_tt.png)
 
-The picture was made by `python3 scripts/plot_record.py RECORD doc/record_tt.png` from the
-record.dat of the record bench at tt (schematic) in this landing.
+The record picture was made by `python3 scripts/plot_record.py RECORD doc/record_tt.png` from the
+record.dat of the record bench at tt in this landing's clean-clone CI run (extracted bank). The dip
+of VMAX2 near 410 ns is the middle level cancelled on a fast down-jump that the row
+record_forward_bias misses.
+
+![The comparator bank layout](doc/comparator_bank.png)
+
+The layout picture is made by `make layout-png` from the GDS that `make layout` draws.
+
+## Power-up
+
+The power-up bench (`benches/powerup.sp`) raises VDD and VREF, then ramps the rails over 10 us
+each, up ascending and down descending with ENV in band 1, then up descending and down ascending,
+then the first order again with ENV in band 3 and RST_N asserted for 4 us with every rail up. A
+switch counts as off from the first point at which its select is low and its gate is within 50 mV
+of its n-well (or 20 ns after its select falls, if the gate never gets there), until its select
+rises again. Its off current is read from the switch device over those spans. The bench prints a
+run's figures only once that run has reached its end, so a run that stops gives no figure.
 
 ## Quick start
 
-You need ngspice 45, Yosys with read_slang built in, and `signoff` on your PATH, the IHP SG13G2
-kit under `$PDK_ROOT`, and Python 3 with the packages of `requirements.txt`.
+You need ngspice 45, Yosys with read_slang built in, KLayout with the IHP SG13G2 kit under
+`$PDK_ROOT`, `signoff` on your PATH, and Python 3 with the packages of `requirements.txt`.
 
 ```
 make setup     # Python packages
@@ -81,47 +124,56 @@ make record    # build, then play the 2 us record at tt
 make test      # unit tests of the project's own scripts
 ```
 
-`make` alone synthesizes the decoder and writes the envelope records under `build/`. `make signoff`
-runs the whole sign-off, every bench at every corner.
+`make` alone synthesizes the decoder, draws the comparator bank (`build/layout/`) and writes the
+envelope records under `build/`. `make signoff` runs the whole sign-off of `signoff/ortdss.toml`.
+`make crossings` runs each block's shortest bench at the corner crossings outside CI and rewrites
+`doc/crossings.md`.
 
 ## Sign-off
 
 The project needs `signoff`, a sign-off command installed on this machine (`signoff help`). It runs
 the benches at the corners of `signoff/ortdss.limits.toml` (tt, ss_hot, ss_cold, ff_hot, ff_cold),
-with a 30-sample fixed-seed mismatch run for the thresholds, and holds each figure to its row. Its
-last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
-on the pending list, which CI prints.
+with a 30-sample fixed-seed mismatch run for the thresholds, and holds each figure to its row.
+`signoff/comparator_bank.toml` adds DRC, LVS and the threshold rows of the drawn bank at tt, ss_cold
+and ff_hot. The last line of each run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failure is on the pending list, which CI prints.
 
 CI (`.ci/run`) installs the Python packages, builds everything from source with `make`, runs
 `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## CPU time
 
-User CPU of one run at tt with one thread, measured with `signoff sim signoff/ortdss.toml BENCH
---corner tt -j 1` in this landing. A whole `.ci/run` on a clean clone took 6 minutes of wall time on 8 cores, almost all of it in
-`signoff run`.
+User CPU of one ngspice run with one thread. The powerup figure and the record at ss_cold are the
+CPU times of those runs in this landing's clean-clone CI run, read from the process table. The
+others were measured with `signoff sim signoff/ortdss.toml BENCH --corner tt -j 1` during this
+landing's work, on a shared machine.
 
 | Bench | What it runs | CPU at tt |
 |---|---|---|
-| record | whole circuit, 3 us power-on, band holds, lead-in and the 2 us record | 148 s |
-| drop | whole circuit, 3 us power-on, each band held 250 ns | 38 s |
-| quiescent | whole circuit, 3 us power-on, each band held 200 ns | 40 s |
-| powerup | whole circuit, three runs of 110 us | 28 s until it stops at 44.2 us |
-| threshold | comparator bank, slow ramps through the thresholds | 4.9 s a sample |
-| step | power stage, steps, jumps and staircase | 85 s |
-| comparator_cm | one comparator, common-mode sweep and delay ramps | 4 s |
+| record | whole circuit, 3 us power-on, band holds, lead-in and the 2 us record | 340 s (about 30 min at ss_cold) |
+| drop | whole circuit, 3 us power-on, each band held 250 ns | 68 s |
+| quiescent | whole circuit, 3 us power-on, each band held 200 ns | 80 s |
+| powerup | whole circuit, three runs of 110 us and the reset case | about 18 min at every corner |
+| threshold | extracted comparator bank, slow ramps through the thresholds | 482 s for 30 samples |
+| step | power stage, steps, jumps, staircase, ramps and mixed-tolerance holds | 256 s |
+| comparator_cm | one comparator, common-mode sweep and delay ramps | 3.3 s |
+
+The comparator_bank configuration runs DRC, LVS and 90 threshold samples of the extracted bank
+(tt, ss_cold, ff_hot), about 22 CPU-minutes (443 s for the 30 samples at tt). CIWALL
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE; `ortdss.sp` is the top level |
+| `layout/` | KLayout script that draws the comparator bank, and its picture script |
 | `rtl/` | decoder in SystemVerilog |
 | `benches/` | ngspice testbenches; `fixture.inc` holds the rails, loads and ammeters |
-| `scripts/` | decoder synthesis, envelope generator, record measurement |
-| `tests/` | unit tests; `tests/cases/` holds the inputs written here |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `scripts/` | decoder synthesis, envelope generator, record and power-up measurements, crossings |
+| `tests/` | unit tests; `tests/cases/` holds the inputs written here, `tests/faults/` the planted faults |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the corner-crossing configuration, outside CI |
+| `doc/` | design review table, corner crossings, design notes and pictures |
 
 ## Pins
 
