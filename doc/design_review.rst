@@ -220,6 +220,8 @@ Findings 11 to 14 above are closed by the same rebuild, as their rows now say.
      - Power-up bench (``benches/powerup.sp``), pg rise in bands 1 and 3, rows ``powerup_off_current``
        and ``powerup_forward_bias``. Md is permitted by the UP sense of each selector
        (``circuits/body_selector2.sp`` to ``body_selector4.sp``).
+       Still open at ss_cold: switch 4 carries 5.85 mA, with its rail junction 566 mV forward
+       biased, at the pg rise of the descending run.
    * - 16
      - Band 1 to band 0. OUT settles at 1.63 V, 0.37 V under VR3 and inside the pair's dead band,
        with above[3] low and the rail tie released, so VMAX3 and gate 3 drift below VR3.
