@@ -42,10 +42,10 @@ Every row not met is listed with its reason in `signoff/pending`, which CI print
 | Row | Specification | At tt | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
 | function_typical | 0 missed or extra steps on the 2 us record at tt | 0 (16 required, 3 optional) | | extracted bank | met |
-| function | 0 at every corner | 0 | FUNC | extracted bank | STFUNC |
+| function | 0 at every corner | 0 | 0 at every corner | extracted bank | met |
 | drop | at most 100 mV, worst rail | 53.8 mV | 68.5 mV (ss_hot) | extracted bank | met |
-| settling | at most 30 ns | 19.6 ns | SETTLE | extracted bank | STSETTLE |
-| bbm_dip | at most 300 mV | 137 mV | DIP | extracted bank | STDIP |
+| settling | at most 30 ns | 19.6 ns | 26.7 ns (ss_hot) | extracted bank | met |
+| bbm_dip | at most 300 mV | 137 mV | 205 mV (ss_cold) | extracted bank | met |
 | efficiency | at least 88% at tt | 95.6% | | extracted bank | met |
 | threshold_error_070 | within 15 mV, 3 sigma of 30 samples at tt | -6.75 mV | | extracted bank | met |
 | threshold_error_080 | within 15 mV, 3 sigma of 30 samples at tt | -7.05 mV | | extracted bank | met |
@@ -77,6 +77,12 @@ signoff prints "on the schematic" beside every row of this configuration, also w
 simulates the extracted bank (each run's cells.spice names "comparator_bank, extracted by Magic").
 The Netlist column above says what was simulated, and `signoff/pending` carries this as a 'tool:'
 row.
+
+`signoff run signoff/ortdss.toml` ends SIGNOFF OPEN: every row it misses is on the pending list.
+Two faults are planted. The layout fault (`tests/faults/cap_strap_short.patch`, a capacitor strap
+that stops short of its via) is caught by LVS. The power-path fault
+(`tests/faults/rail_tie_release.patch`, the rail tie of switch 4 never released) cannot be judged
+yet, because the row it aims at, step_mixed_reverse_current, misses without it, so it is listed.
 
 The drawn bank has its own configuration, `signoff/comparator_bank.toml`, judged in the same CI run.
 
@@ -159,7 +165,12 @@ landing's work, on a shared machine.
 | comparator_cm | one comparator, common-mode sweep and delay ramps | 3.3 s |
 
 The comparator_bank configuration runs DRC, LVS and 90 threshold samples of the extracted bank
-(tt, ss_cold, ff_hot), about 22 CPU-minutes (443 s for the 30 samples at tt). CIWALL
+(tt, ss_cold, ff_hot), about 22 CPU-minutes (443 s for the 30 samples at tt).
+
+A whole `.ci/run` on a clean clone of this landing, with an empty HOME, took 40 minutes of wall time
+on 8 cores. The bench times above add up to about 220 CPU-minutes, more than twice the plan's 100,
+most of it in the five power-up runs and the record at ss_cold. On a 2-core machine CI would take
+close to its two-hour limit.
 
 ## Files
 
