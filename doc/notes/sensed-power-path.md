@@ -70,7 +70,9 @@ These cases still miss their rows in run 13.
 
 ## Power-up
 
-The power-up bench (three runs, 330 us) was run on this power path outside the configuration, because it needs about 32 CPU-minutes at tt and signoff stops a run after 30 minutes. The ss_hot and ff_cold runs cover the first run only (0 to 110 us). Every figure is from the schematic bank and the schematic power path, read by the bench's own measurement script.
+The table below is from an earlier power-up deck, run on this power path outside the configuration while the deck was being paced (about 32 CPU-minutes at tt). The ss_hot and ff_cold runs cover the first run only (0 to 110 us). Every figure is from the schematic bank and the schematic power path, read by the bench's own measurement script.
+
+The paced deck of this landing runs inside the configuration in about 18 CPU-minutes a corner, with the extracted bank. In this landing's clean-clone CI run it gave off currents of 0.11 to 0.15 mA at tt, ss_hot and ff_cold, 1.31 mA at ff_hot (switches 3 and 4 at the RST_N release in band 3) and 5.85 mA at ss_cold (switch 4 at the pg rise of the descending run, with 566 mV on its rail junction). The n-well error was at most 0.099 mV at every corner. The step bench's band-2 hold with VR2 at -3% and VR3 at +3% gave 1.93 mA back into the VR3 pin at tt and 1.27 mA at ss_hot, against the 1 mA of the row step_mixed_reverse_current, with Md3 carrying 0.23 mA. The peak comes at 162.8 ns, near the start of the 160 to 195 ns window, and has not been traced.
 
 | Figure | tt, runs 1 to 3 | ss_hot, run 1 | ff_cold, run 1 |
 |---|---|---|---|
