@@ -11,15 +11,26 @@ XMB VMAX VR OUT VMAX sg13_hv_pmos w=1000u l=0.4u ng=100 as=173p ad=170p ps=1055u
 * and their ratios set the offsets.
 XMR0 G0 G0 VR VR sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XR0 G0 N0 VSS rhigh w=0.5u l=48u b=0
-XMN0 N0 N0 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMN0 N0 N0 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Hold G0 to the rail, because the gate capacitance of Mf and the sense device would
 * otherwise carry it up with a fast rise of OUT and blind both.
 XCG0 G0 VR cap_cmim w=45u l=45u
 
 * Sense OUT above the rail plus w
-* Ten times the replica density in the sense device trips it about 0.15 V above the rail.
-XMSH XH G0 OUT OUT sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Seven times the replica density in the sense device trips it about 0.13 V above the rail.
+* The sink is four times the replica current and XH drives one small
+* inverter, so that XH falls with OUT in a few nanoseconds instead of fifteen. The sink
+* current flows only while OUT is above the trip.
+XMSH XH G0 OUT OUT sg13_hv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMKH XH N0 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Buffer the HI sense
+* The first inverter draws from the rail, so its threshold sits near the rail and XH need
+* not fall far before it acts.
+XMNHB XHB XH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPHB XHB XH VMAX VMAX sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNHD XHD XHB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPHD XHD XHB VMAX VMAX sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Divide the rail down by w
 XRT VR VT VSS rhigh w=1u l=3.6u b=0
@@ -37,8 +48,9 @@ XCG1 G1 VR cap_cmim w=20u l=20u
 XMSU XU G1 OUT OUT sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XMKU XU N1 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* Buffer the sense outputs in the well domain
-XMNUB UPB XU VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* Buffer the UP sense
+* XU drives only this small inverter, whose pull-up draws from the rail as in the HI buffer.
+XMNUB UPB XU VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPUB UPB XU VMAX VMAX sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNUP UP UPB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMPUP UP UPB VMAX VMAX sg13_hv_pmos w=12u l=0.4u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -68,10 +80,10 @@ XMNC ABOVEF ABOVEC VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=1
 * Enable the rail tie
 * On while OUT is below the rail plus w, and either the switch is on or no higher rail
 * is selected.
-XMNJ1 RAILON XH VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNJ1 RAILON XHD VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNJ2 RAILON FLAGB NJ VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNJ3 NJ ABOVEF VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPJ1 PJ XH VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPJ1 PJ XHD VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPJ2 RAILON FLAGB PJ VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPJ3 RAILON ABOVEF PJ VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
@@ -90,9 +102,9 @@ XMC VMAX TIEC VR VMAX sg13_hv_pmos w=3000u l=0.4u ng=300 as=573p ad=570p ps=3135
 * Enable the output tie
 * On while a higher rail is selected and OUT is above the rail minus w
 XMNQ1 OUTONB ABOVEF NQ VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNQ2 NQ XU VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNQ2 NQ UP VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPQ1 OUTONB ABOVEF VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPQ2 OUTONB XU VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPQ2 OUTONB UP VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Buffer the output tie enable
 * The last stage turns Md on within about 0.3 ns.
