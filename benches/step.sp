@@ -263,6 +263,8 @@ echo "forward_bias_mv = $&fb4"
 echo "band 1 held with VR3 at -3% and VR4 at +3%"
 * Take each new operating point from a short supply ramp, because Newton does not
 * always converge from scratch at ss_cold with the rails apart.
+* The ramp leaves the 10 uF rail capacitors partly charged, so the rail voltages at the
+* start of each window are printed.
 optran 0 0 0 0.1n 60n 20n
 alter VSRC3 = 1.94
 alter VSRC4 = 1.751
@@ -273,6 +275,10 @@ let back4 = -i(vam4) * 1000
 meas tran ic4avg avg ic4 from=60n to=95n
 meas tran id4avg avg id4 from=60n to=95n
 meas tran back4max max back4 from=60n to=95n
+meas tran hold3 find v(VR3) at=60n
+meas tran hold4 find v(VR4) at=60n
+echo "mixed_hold1_vr3_v = $&hold3"
+echo "mixed_hold1_vr4_v = $&hold4"
 echo "mixed_tie_mc4_ma = $&ic4avg"
 echo "mixed_tie_md4_ma = $&id4avg"
 echo "mixed_reverse_current_ma = $&back4max"
@@ -286,6 +292,10 @@ let back3 = -i(vam3) * 1000
 meas tran ic3avg avg ic3 from=160n to=195n
 meas tran id3avg avg id3 from=160n to=195n
 meas tran back3max max back3 from=160n to=195n
+meas tran hold2 find v(VR2) at=160n
+meas tran hold3b find v(VR3) at=160n
+echo "mixed_hold2_vr2_v = $&hold2"
+echo "mixed_hold2_vr3_v = $&hold3b"
 echo "mixed_tie_mc3_ma = $&ic3avg"
 echo "mixed_tie_md3_ma = $&id3avg"
 echo "mixed_reverse_current_ma = $&back3max"
