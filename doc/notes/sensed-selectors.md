@@ -61,7 +61,7 @@ The turn-off charge of switch 2 (about 60 pC) therefore comes from the well capa
 
 The row step_mixed_reverse_current reads the largest current back into a rail pin in two short runs at the end of the step bench: band 1 held with VR3 at -3% and VR4 at +3% (VR4 pin, 60 to 95 ns), and band 2 held with VR2 at -3% and VR3 at +3% (VR3 pin, 160 to 195 ns). Each short run takes its operating point from `optran 0 0 0 0.1n 60n 20n`, because Newton does not converge at once. That start ends after 60 ns, while the 10 uF rail capacitors behind 30 mohm need about 0.3 us for each time constant, so both holds run on rails that are still charging. In the run on main at tt, VR4 is 0.80 V at 0 ns and 0.97 V at 60 ns of the first hold, and VR3 is 0.94 V at 0 ns, 1.40 V at 160 ns and 1.47 V at 195 ns of the second, with OUT at about 1.5 V in its window against about 2.28 V intended.
 
-The 1.93 mA peak at 162.8 ns on main comes from this ramp. The UP sense of selector 3 crosses its trip as its rail rises through the window, Md3 is armed and lifts VMAX3 by 0.13 V within about 0.5 ns (Md3 peaks at 12.9 mA), and gate 3 follows the well through driver 3's pull-up. The gate-to-rail charge of switch 3 then flows back into the VR3 pin for about 1 ns. The current does not last through the dwell, and at 165 ns the pin draws 0.03 mA again. Any change in the selectors moves the moment at which a rising rail crosses a trip, so the figure jumps between runs: 0.12 mA at tt with this branch, and 1.83 mA at tt with this branch and the planted fault, whose change (selector 4) has nothing to do with the VR3 pin.
+The 1.93 mA peak at 162.8 ns on main comes from this ramp. The UP sense of selector 3 crosses its trip as its rail rises through the window, Md3 is armed and lifts VMAX3 by 0.13 V within about 0.5 ns (Md3 peaks at 12.9 mA), and gate 3 follows the well through driver 3's pull-up. The gate-to-rail charge of switch 3 then flows back into the VR3 pin for about 1 ns. The current does not last through the dwell, and from 165 ns on the pin draws current again. Any change in the selectors moves the moment at which a rising rail crosses a trip, so the figure jumps between runs: 0.12 mA at tt with this branch, and 1.83 mA at tt with this branch and the planted fault, whose change (selector 4) has nothing to do with the VR3 pin.
 
 Private copies of the two holds were run with a longer start, `optran 0 0 0 1n 2u 20n`, which costs about 1 CPU-minute a hold. The rails were then settled (VR3 at 2.057 V at 1 ns and 2.058 V at 160 ns, VR4 at 1.750 V at 60 ns).
 
@@ -110,7 +110,7 @@ Every run below is on the schematic power stage. The selector runs are the priva
 | 19 | A diode from OUT (GO) that follows a falling OUT through its gate capacitance, and a PMOS from the rail on GO whose mirrored current pulls XH down, limited to about 10 uA | Falling HI 1.8 to 2.7 ns at tt, rising HI 1.2 to 2.8 ns (eight sizings) | no, the rising sense slowed and the falling one stayed above 1.8 ns |
 | 20 | A separate HI replica (2 um, 1.2 uA/um) biased by a resistor, the sink from the UP replica, current-limited readers | Falling HI 1.8 to 2.0 ns at tt, rising HI 1.2 to 3.2 ns | no, as run 19 |
 
-Runs 19 and 20 show where the limit is. The sense node must swing about 1 V from near the rail to a reader threshold, and with the hv devices each microamp of sink or sense current brings an estimated 0.7 fF of drain and overlap capacitance at these densities, so the node cannot fall much faster than about 1.5 V/ns however large the current. A fall within 0.2 ns needs either a reader whose threshold sits within about 0.2 V of the rail, or a sense whose output does not have to swing at all (a current-mode decision), and neither was found in the time.
+Runs 19 and 20 show where the limit is. The sense node must swing about 1 V from near the rail to a reader threshold, and with the hv devices each microamp of sink or sense current brings an estimated 0.7 fF of drain and overlap capacitance at these densities, so the node cannot fall much faster than about 1.5 V/ns however large the current. A fall within 0.2 ns needs either a reader whose threshold sits within about 0.2 V of the rail, or a sense whose output does not have to swing at all (a current-mode decision), and neither was found on this branch.
 
 ## Remaining
 
