@@ -95,7 +95,7 @@ The step bench was run at three corners and the record at tt on the committed se
 | efficiency (%) | 95.55 | 95.6 |
 | record_forward_bias (mV) | 866 | 866 |
 
-The quiescent bench at tt gave 0.161 mW, as on main. The CPU times (user) were 241 s for the step bench at tt, 263 s at ff_hot, 557 s at ss_cold, 535 s for the record at tt and 129 s for the quiescent bench at tt.
+The quiescent bench at tt gave 0.161 mW, as on main. The power-up bench at tt (extracted bank) gave an off current of 0.131 mA, an n-well error of 0.071 mV and a forward bias of 359 mV, against 0.11 to 0.15 mA and 358 mV on main at tt. The CPU times (user) were 241 s for the step bench at tt, 263 s at ff_hot, 557 s at ss_cold, 535 s for the record at tt, 129 s for the quiescent bench and 1109 s for the power-up bench at tt.
 
 ## Runs
 
