@@ -261,11 +261,11 @@ echo "forward_bias_mv = $&fb4"
 * Hold bands 1 and 2 with neighbouring rails at opposite tolerances
 * The codes start in band 1 and hold band 2 from 100 ns, so short runs of the same deck serve.
 echo "band 1 held with VR3 at -3% and VR4 at +3%"
-* Take each new operating point from a short supply ramp, because Newton does not
-* always converge from scratch at ss_cold with the rails apart.
-* The ramp leaves the 10 uF rail capacitors partly charged, so the rail voltages at the
-* start of each window are printed.
-optran 0 0 0 0.1n 60n 20n
+* Take each new operating point from a supply ramp, because Newton does not always converge
+* from scratch at ss_cold with the rails apart. The ramp runs 2 us, ten time constants of the
+* rail capacitors, so that each hold starts on settled rails. The rail voltages at the start
+* of each window are printed.
+optran 0 0 0 1n 2u 20n
 alter VSRC3 = 1.94
 alter VSRC4 = 1.751
 tran 0.1n 95n

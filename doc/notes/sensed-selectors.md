@@ -71,7 +71,7 @@ Private copies of the two holds were run with a longer start, `optran 0 0 0 1n 2
 | Band 2, VR3 pin, tt | -0.029 mA | not run |
 | Band 2, VR3 pin, ss_cold | -0.019 mA | not run |
 
-A negative figure is current drawn from the pin. With settled rails, the clean design meets the row and the planted fault misses it by a factor of 18 through the mechanism it was written for (review finding 20). A start from a `.nodeset` of the rails, without the optran line, converged at tt but not at ss_cold. The bench now prints the rail voltages at the start of each hold (mixed_hold1_vr3_v, mixed_hold1_vr4_v, mixed_hold2_vr2_v and mixed_hold2_vr3_v), so that the start can be seen in every run.
+A negative figure is current drawn from the pin. With settled rails, the clean design meets the row and the planted fault misses it by a factor of 18 through the mechanism it was written for (review finding 20). A start from a `.nodeset` of the rails, without the optran line, converged at tt but not at ss_cold. The step bench now takes both holds from the 2 us start, and prints the rail voltages at the start of each hold (mixed_hold1_vr3_v, mixed_hold1_vr4_v, mixed_hold2_vr2_v and mixed_hold2_vr3_v), so that the start can be seen in every run.
 
 ## Figures on this branch
 
