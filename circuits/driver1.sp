@@ -4,7 +4,7 @@
 * Wait for every other switch to stop
 * The select pulls GO up only while no other on flag is high. The flags sit in their
 * own well domains and only drive NMOS gates, so no level shifting is needed.
-XMPG GO SELB VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPG GO SELB VMAX VMAX sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNG GO SELB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNF2 GO FLAG2 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XMNF3 GO FLAG3 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
@@ -16,24 +16,32 @@ XMPG1 G1 GO VMAX VMAX sg13_hv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.04p ps=25.36u
 XMNG2 G2 G1 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=3 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 XMPG2 G2 G1 VMAX VMAX sg13_hv_pmos w=48u l=0.4u ng=5 as=9.79p ad=9.79p ps=59.64u pd=59.64u
 
-* Stop at once on the fast fall of SELH
+* Buffer the select
+* SELH carries only this small inverter, so the shifter's current-limited pull-up
+* raises it within about half a nanosecond and the turn-on waits for the interlock alone.
+XMNS1 S1 SELH VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPS1 S1 SELH VMAX VMAX sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMNS2 S2 S1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+XMPS2 S2 S1 VMAX VMAX sg13_hv_pmos w=32u l=0.4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+
+* Stop at once on the fast fall of the select
 XMN1 B G2 NB VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
-XMN1S NB SELH VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
+XMN1S NB S2 VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
 XMP1 B G2 VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
-XMP1S B SELH VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XMP1S B S2 VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
 
 * Buffer
 * About a tenth of the final stage
 * The pull-up draws from the rail, so a turn-on takes no charge from a well that
 * floats above the rail on a down-step.
-XMN2 C B VSS VSS sg13_hv_nmos w=160u l=0.45u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u
+XMN2 C B VSS VSS sg13_hv_nmos w=240u l=0.45u ng=24 as=44.2p ad=40.8p ps=268.8u pd=248.2u
 XMP2 C B RAIL RAIL sg13_hv_pmos w=320u l=0.4u ng=32 as=57.8p ad=54.4p ps=351.6u pd=330.9u
 
 * Drive the switch gate
 * Edges under 1 ns into about 33 pF at ss with VR1 low
 * Place the pull-up in its own n-well on the rail bus, because the turn-off charge
 * drawn through the well tie sagged VMAX1 by 0.2 V and left the gate short of the rail.
-XMP3 GATE C RAIL RAIL sg13_hv_pmos w=1600u l=0.4u ng=160 as=275p ad=272p ps=1675u pd=1654u
+XMP3 GATE C RAIL RAIL sg13_hv_pmos w=2800u l=0.4u ng=280 as=479.4p ad=476p ps=2916u pd=2895u
 
 * Pull the gate fast down to the knee
 * The series PMOS stops conducting once the gate is a threshold above KNEE, where

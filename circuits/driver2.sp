@@ -16,11 +16,19 @@ XMPG1 G1 GO VMAX VMAX sg13_hv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.04p ps=25.36u
 XMNG2 G2 G1 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=3 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 XMPG2 G2 G1 VMAX VMAX sg13_hv_pmos w=48u l=0.4u ng=5 as=9.79p ad=9.79p ps=59.64u pd=59.64u
 
-* Stop at once on the fast fall of SELH
+* Buffer the select
+* SELH carries only this small inverter, so the shifter's current-limited pull-up
+* raises it within about half a nanosecond and the turn-on waits for the interlock alone.
+XMNS1 S1 SELH VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPS1 S1 SELH VMAX VMAX sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMNS2 S2 S1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+XMPS2 S2 S1 VMAX VMAX sg13_hv_pmos w=32u l=0.4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+
+* Stop at once on the fast fall of the select
 XMN1 B G2 NB VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
-XMN1S NB SELH VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
+XMN1S NB S2 VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
 XMP1 B G2 VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
-XMP1S B SELH VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XMP1S B S2 VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
 
 * Buffer
 * About a tenth of the final stage

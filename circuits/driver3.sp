@@ -4,30 +4,38 @@
 * Wait for every other switch to stop
 * The select pulls GO up only while no other on flag is high. The flags sit in their
 * own well domains and only drive NMOS gates, so no level shifting is needed.
-XMPG GO SELB VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPG GO SELB VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNG GO SELB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNF1 GO FLAG1 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XMNF2 GO FLAG2 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XMNF4 GO FLAG4 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 
 * Buffer the release
-XMNG1 G1 GO VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMNG1 G1 GO VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XMPG1 G1 GO VMAX VMAX sg13_hv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XMNG2 G2 G1 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=3 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-XMPG2 G2 G1 VMAX VMAX sg13_hv_pmos w=48u l=0.4u ng=5 as=9.79p ad=9.79p ps=59.64u pd=59.64u
+XMPG2 G2 G1 VMAX VMAX sg13_hv_pmos w=64u l=0.4u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u
 
-* Stop at once on the fast fall of SELH
+* Buffer the select
+* SELH carries only this small inverter, so the shifter's current-limited pull-up
+* raises it within about half a nanosecond and the turn-on waits for the interlock alone.
+XMNS1 S1 SELH VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPS1 S1 SELH VMAX VMAX sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMNS2 S2 S1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+XMPS2 S2 S1 VMAX VMAX sg13_hv_pmos w=32u l=0.4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+
+* Stop at once on the fast fall of the select
 XMN1 B G2 NB VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
-XMN1S NB SELH VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
+XMN1S NB S2 VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
 XMP1 B G2 VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
-XMP1S B SELH VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XMP1S B S2 VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
 
 * Buffer
 * About a tenth of the final stage
 * The pull-up draws from the rail, so a turn-on takes no charge from a well that
 * floats above the rail on a down-step.
 XMN2 C B VSS VSS sg13_hv_nmos w=160u l=0.45u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u
-XMP2 C B RAIL RAIL sg13_hv_pmos w=320u l=0.4u ng=32 as=57.8p ad=54.4p ps=351.6u pd=330.9u
+XMP2 C B RAIL RAIL sg13_hv_pmos w=480u l=0.4u ng=48 as=85p ad=81.6p ps=517u pd=496.3u
 
 * Drive the switch gate
 * Edges under 1 ns into about 22 pF at ss with VR3 low
@@ -37,7 +45,7 @@ XMP3 GATE C VMAX VMAX sg13_hv_pmos w=1600u l=0.4u ng=160 as=275p ad=272p ps=1675
 * The series PMOS stops conducting once the gate is a threshold above KNEE, where
 * the switch already carries the load current.
 XMN3 NK C VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50 as=88.4p ad=85p ps=537.7u pd=517u
-XMK GATE VSS NK VMAX sg13_hv_pmos w=600u l=0.4u ng=60 as=105p ad=102p ps=641.1u pd=620.4u
+XMK GATE VSS NK GATE sg13_hv_pmos w=600u l=0.4u ng=60 as=105p ad=102p ps=641.1u pd=620.4u
 
 * Slow the rest of the edge
 * A small pull-down against the Miller charge keeps OUT rising at about 0.5 V/ns.
