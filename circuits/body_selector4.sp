@@ -52,8 +52,8 @@ XMF VMAX G0 OUT VMAX sg13_hv_pmos w=200u l=0.4u ng=20 as=42p ad=38p ps=221.8u pd
 * The skew drops the flag with the gate about 1 V below the well, so that the release
 * through the other drivers lands just after this switch stops. The flag drives the
 * other drivers directly to save two stages.
-XMNF1 FLAG GATE VSS VSS sg13_hv_nmos w=30u l=0.45u ng=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMPF1 FLAG GATE VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNF1 FLAG GATE VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XMPF1 FLAG GATE VMAX VMAX sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 XMNF2 FLAGB FLAG VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPF2 FLAGB FLAG VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

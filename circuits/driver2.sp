@@ -4,7 +4,7 @@
 * Wait for every other switch to stop
 * The select pulls GO up only while no other on flag is high. The flags sit in their
 * own well domains and only drive NMOS gates, so no level shifting is needed.
-XMPG GO SELB VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPG GO SELB RAIL RAIL sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNG GO SELB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNF1 GO FLAG1 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XMNF3 GO FLAG3 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
@@ -12,9 +12,9 @@ XMNF4 GO FLAG4 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.3
 
 * Buffer the release
 XMNG1 G1 GO VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMPG1 G1 GO VMAX VMAX sg13_hv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMPG1 G1 GO RAIL RAIL sg13_hv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XMNG2 G2 G1 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=3 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-XMPG2 G2 G1 VMAX VMAX sg13_hv_pmos w=48u l=0.4u ng=5 as=9.79p ad=9.79p ps=59.64u pd=59.64u
+XMPG2 G2 G1 RAIL RAIL sg13_hv_pmos w=48u l=0.4u ng=5 as=9.79p ad=9.79p ps=59.64u pd=59.64u
 
 * Buffer the select
 * SELH carries only this small inverter, so the shifter's current-limited pull-up
@@ -27,8 +27,8 @@ XMPS2 S2 S1 VMAX VMAX sg13_hv_pmos w=32u l=0.4u ng=4 as=8.16p ad=5.44p ps=50.04u
 * Stop at once on the fast fall of the select
 XMN1 B G2 NB VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
 XMN1S NB S2 VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
-XMP1 B G2 VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
-XMP1S B S2 VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XMP1 B G2 RAIL RAIL sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XMP1S B S2 RAIL RAIL sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
 
 * Buffer
 * About a tenth of the final stage
@@ -44,12 +44,12 @@ XMP3 GATE C VMAX VMAX sg13_hv_pmos w=1600u l=0.4u ng=160 as=275p ad=272p ps=1675
 * Pull the gate fast down to the knee
 * The series PMOS stops conducting once the gate is a threshold above KNEE, where
 * the switch already carries the load current.
-XMN3 NK C VSS VSS sg13_hv_nmos w=450u l=0.45u ng=45 as=78.2p ad=78.2p ps=475.6u pd=475.6u
-XMK GATE VSS NK VMAX sg13_hv_pmos w=600u l=0.4u ng=60 as=105p ad=102p ps=641.1u pd=620.4u
+XMN3 NK C VSS VSS sg13_hv_nmos w=720u l=0.45u ng=72 as=125.8p ad=122.4p ps=765.2u pd=744.5u
+XMK GATE VSS NK GATE sg13_hv_pmos w=1000u l=0.4u ng=100 as=173.4p ad=170p ps=1055u pd=1034u
 
 * Slow the rest of the edge
 * A small pull-down against the Miller charge keeps OUT rising at about 0.5 V/ns.
-XMNS GATE C VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+XMNS GATE C VSS VSS sg13_hv_nmos w=24u l=0.45u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
 
 * Pull the gate fully down once OUT is near the rail
 * Taken from C, so that it never fights the pull-up from the well.
