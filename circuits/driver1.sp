@@ -4,7 +4,7 @@
 * Wait for every other switch to stop
 * The select pulls GO up only while no other on flag is high. The flags sit in their
 * own well domains and only drive NMOS gates, so no level shifting is needed.
-XMPG GO SELB VMAX VMAX sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPG GO SELB VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNG GO SELB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNF2 GO FLAG2 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XMNF3 GO FLAG3 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
@@ -48,8 +48,8 @@ XMP3 GATE C RAIL RAIL sg13_hv_pmos w=2800u l=0.4u ng=280 as=479.4p ad=476p ps=29
 * the switch already carries the load current.
 XMN3 NK C VSS VSS sg13_hv_nmos w=450u l=0.45u ng=45 as=78.2p ad=78.2p ps=475.6u pd=475.6u
 XMK GATE KNEE NK VMAX sg13_hv_pmos w=600u l=0.4u ng=60 as=105p ad=102p ps=641.1u pd=620.4u
-XRK1 VMAX KNEE VSS rhigh w=1u l=37u b=0
-XRK2 KNEE VSS VSS rhigh w=1u l=11u b=0
+XRK1 VMAX KNEE VSS rhigh w=1u l=39u b=0
+XRK2 KNEE VSS VSS rhigh w=1u l=9u b=0
 * The cap holds KNEE against the gate capacitance of the series PMOS.
 XCK KNEE VSS cap_cmim w=70u l=70u
 
