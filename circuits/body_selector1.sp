@@ -36,8 +36,8 @@ XMPUP UP UPB VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u
 * Flag the switch as on
 * The skew drops the flag with the gate about 1 V below the well, so that the release
 * through the other drivers lands just after this switch stops.
-XMNF1 FLAG GATE VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPF1 FLAG GATE VMAX VMAX sg13_hv_pmos w=64u l=0.4u ng=4 as=16.32p ad=10.88p ps=98.04u pd=65.36u
+XMNF1 FLAG GATE VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPF1 FLAG GATE VMAX VMAX sg13_hv_pmos w=80u l=0.4u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
 
 * Decouple the well locally
 XCW VMAX VSS cap_cmim w=30u l=30u

@@ -53,7 +53,7 @@ XMF VMAX G0 OUT VMAX sg13_hv_pmos w=200u l=0.4u ng=20 as=42p ad=38p ps=221.8u pd
 * through the other drivers lands just after this switch stops. The flag drives the
 * other drivers directly to save two stages.
 XMNF1 FLAG GATE VSS VSS sg13_hv_nmos w=7.5u l=0.45u ng=1 as=2.55p ad=2.55p ps=16.68u pd=16.68u
-XMPF1 FLAG GATE VMAX VMAX sg13_hv_pmos w=36u l=0.4u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
+XMPF1 FLAG GATE VMAX VMAX sg13_hv_pmos w=48u l=0.4u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u
 XMNF2 FLAGB FLAG VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPF2 FLAGB FLAG VMAX VMAX sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -39,6 +39,7 @@ XMP2 C B RAIL RAIL sg13_hv_pmos w=320u l=0.4u ng=32 as=57.8p ad=54.4p ps=351.6u 
 
 * Drive the switch gate
 * Edges under 1 ns into about 33 pF at ss with VR1 low
+* The width sets the RC tail of the last 0.3 V, which decides when switch 1 stops.
 * Place the pull-up in its own n-well on the rail bus, because the turn-off charge
 * drawn through the well tie sagged VMAX1 by 0.2 V and left the gate short of the rail.
 XMP3 GATE C RAIL RAIL sg13_hv_pmos w=2800u l=0.4u ng=280 as=479.4p ad=476p ps=2916u pd=2895u

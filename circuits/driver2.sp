@@ -4,6 +4,8 @@
 * Wait for every other switch to stop
 * The select pulls GO up only while no other on flag is high. The flags sit in their
 * own well domains and only drive NMOS gates, so no level shifting is needed.
+* GO, G1, G2, B and C sit in their own n-well on the rail, so their delay follows the
+* rail. On a well lifted to OUT by a down-step they would release twice as fast.
 XMPG GO SELB RAIL RAIL sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNG GO SELB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNF1 GO FLAG1 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
@@ -44,6 +46,8 @@ XMP3 GATE C VMAX VMAX sg13_hv_pmos w=1600u l=0.4u ng=160 as=275p ad=272p ps=1675
 * Pull the gate fast down to the knee
 * The series PMOS stops conducting once the gate is a threshold above KNEE, where
 * the switch already carries the load current.
+* It sits in its own n-well on the gate, because with the body effect of the shared
+* well the fast phase ended before the switch carried the load at ss_cold.
 XMN3 NK C VSS VSS sg13_hv_nmos w=720u l=0.45u ng=72 as=125.8p ad=122.4p ps=765.2u pd=744.5u
 XMK GATE VSS NK GATE sg13_hv_pmos w=1000u l=0.4u ng=100 as=173.4p ad=170p ps=1055u pd=1034u
 

@@ -4,6 +4,8 @@
 * Wait for every other switch to stop
 * The select pulls GO up only while no other on flag is high. The flags sit in their
 * own well domains and only drive NMOS gates, so no level shifting is needed.
+* GO, G1, G2, B and C sit in their own n-well on the rail, so their delay follows the
+* rail. On a well lifted to OUT by a down-step they would release twice as fast.
 XMPG GO SELB RAIL RAIL sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 XMNG GO SELB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNF1 GO FLAG1 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
