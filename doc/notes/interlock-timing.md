@@ -66,7 +66,7 @@ At tt the slow cases of run 0 now take the following times from the code edge.
 | Rail 3 to rail 4 (500 ns) | 0.60, 2.17, 2.57 | 0.97, 2.23, 2.88, 3.06 | 0.49 |
 | Rail 2 to rail 1 (200 ns) | 0.63, 1.86, 2.31 | 0.74, 1.96, 2.47, 2.71 | 0.39 |
 
-SELH now rises before the interlock releases, so every turn-on waits for the flags alone. The chain from the outgoing flag to conduction takes 0.85 to 0.9 ns in every driver, and the outgoing switch takes 0.35 to 0.5 ns from its flag to its stop.
+SELH now rises before the interlock releases, so every turn-on waits for the flags alone. The chain from the outgoing flag to conduction takes 0.85 to 0.9 ns in every driver on the single steps between neighbouring rails (1.0 ns from switch 1 to switch 4), and the outgoing switch takes 0.35 to 0.52 ns from its flag to its stop.
 
 ## Two- and three-level jumps
 
