@@ -34,8 +34,15 @@ XCG1 G1 VR cap_cmim w=20u l=20u
 * Sense OUT above the rail minus w
 * Equal density with the second replica; the sink is four times the replica current.
 * The replica runs at about 2 uA/um, so that the sense node slews fast on a rising OUT.
-XMSU XU G1 OUT OUT sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMSU XU G1 XS OUT sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XMKU XU N1 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Rearm the sense on each rise of ABOVE
+* While ABOVE is low the sense is cut from OUT and XU is cleared. The sink alone leaves XU
+* 0.4 V above a falling OUT at ss_cold, so a short drop of ABOVE (a pg glitch or a short
+* reset) would otherwise arm Md with OUT far below the rail. UP has no load here.
+XMSS XS ABOVEB OUT OUT sg13_hv_pmos w=32u l=0.4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ twice MSU, so the sense keeps its speed
+XMKR XU ABOVEB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ clears XU within a few ns of the slow rise of ABOVEB
 
 * Buffer the sense outputs in the well domain
 XMNUB UPB XU VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
