@@ -43,10 +43,19 @@ XMPUB UPB XU VMAX VMAX sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMNUP UP UPB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMPUP UP UPB VMAX VMAX sg13_hv_pmos w=12u l=0.4u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
+* Bias a low-density replica for Mf
+* About a tenth of the density of replica 0 lets Mf be ten times wider for the same leakage,
+* so that it carries the well and the off gate past the rail on a fast rise of OUT.
+XMR2 G2 G2 VR VR sg13_hv_pmos w=500u l=0.4u ng=50 as=88p ad=85p ps=538u pd=518u $ about the current of replica 0
+XR2 G2 N2 VSS rhigh w=0.5u l=134u b=0
+XMN2 N2 N2 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Hold G2 against the gate capacitance of Mf on a fast rise of OUT
+XCG2 G2 VR cap_cmim w=100u l=100u $ about 15 pF
+
 * Follow OUT past the rail without a sense delay
 * The gate sits one replica threshold below the rail, so this device conducts as soon as
-* OUT passes the rail and leaks about 12 uA from the well while OUT is below it.
-XMF VMAX G0 OUT VMAX sg13_hv_pmos w=200u l=0.4u ng=20 as=42p ad=38p ps=221.8u pd=207.6u
+* OUT passes the rail and leaks about 14 uA from the well at tt while OUT is below it.
+XMF VMAX G2 OUT VMAX sg13_hv_pmos w=2000u l=0.4u ng=200 as=383p ad=380p ps=2097u pd=2076u
 
 * Flag the switch as on
 * The skew drops the flag with the gate about 1 V below the well, so that the release
