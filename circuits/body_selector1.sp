@@ -8,8 +8,11 @@ XMB VMAX VR OUT VMAX sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u p
 
 * Tie the well to the rail
 * OUT never rises above the top rail, so this tie is always on.
-* Carries the driver's turn-off current (about 90 mA peak) from the rail
-XMC VMAX VSS VR VMAX sg13_hv_pmos w=3000u l=0.4u ng=300 as=573p ad=570p ps=3135u pd=3114u
+* It is twice what the driver's turn-off current needs, because below its threshold the
+* well follows a rising rail through the junction of switch 1. At 3000 um that junction
+* reached 304 mV at ss_cold with VR1 near 0.5 V on its 10 us ramp. The well has no local
+* cmim for the same reason, since this tie holds it on the rail.
+XMC VMAX VSS VR VMAX sg13_hv_pmos w=6000u l=0.4u ng=600 as=1143p ad=1140p ps=6249u pd=6228u
 
 * Divide the rail down by w
 XRT VR VT VSS rhigh w=1u l=1.9u b=0
@@ -38,7 +41,4 @@ XMPUP UP UPB VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u
 * through the other drivers lands just after this switch stops.
 XMNF1 FLAG GATE VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMPF1 FLAG GATE VMAX VMAX sg13_hv_pmos w=24u l=0.4u ng=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-
-* Decouple the well locally
-XCW VMAX VSS cap_cmim w=30u l=30u
 .ends body_selector1
