@@ -26,7 +26,7 @@ PG first rises at 17.524 us with VR4 at 1.538 V, switch 3 turns on and OUT settl
 
 The UP sense node of selector 4 does not follow that fall. Its sink carries 3.1 uA at ss_cold (12 uA at tt and 29 uA at ff_hot, from a DC run of the selector alone), so XU was still 0.98 V with OUT at 0.60 V. When ABOVE4 rose again, the enable NAND read XU as high, TIEG fell at 17.5895 us and Md4 tied VMAX4 to OUT. VMAX4 and gate 4 fell to 0.99 V, and switch 4 carried 5.86 mA from VR4 at 1.548 V with 566 mV on its rail junction. These are the figures of the bench at 154.6 us.
 
-The trigger is in the drawn rail monitor, which this work leaves as it is. The selector must survive a short drop of ABOVE in any case, since a short RST_N pulse gives the same sequence.
+The trigger is in the drawn rail monitor, which is left as it is. The selector must survive a short drop of ABOVE in any case, since a short RST_N pulse gives the same sequence.
 
 ### RST_N release in band 3
 
@@ -46,10 +46,10 @@ Every run is a private deck on the schematic power stage with the extracted bank
 
 | Run | Deck, corner | Change | Off current (mA) | Forward bias (mV) | Cause found |
 |---|---|---|---|---|---|
-| 1 | pg, ss_cold | none | 5.86 (switch 4) | 566 (switch 4 rail, 17.592 us) | PG drops for 14 ns, the stale UP sense arms Md4 when it rises again |
+| 1 | pg, ss_cold | none | 5.86 (switch 4) | 566 (switch 4 rail, 17.592 us) | PG drops for 14 ns and the stale UP sense arms Md4 when it rises again |
 | 2 | pg, ss_cold, monitor nodes saved | none | 5.86 | 566 | The VR4 comparator re-crosses 46 ns after its trip, before its hysteresis step is engaged |
 | 3 | pg, ss_cold | UP sense of selector 4 cleared while ABOVE is low | 0.000 | 257 (switch 4 rail, 11.10 us, VR4 at 0.48 V before PG, as in run 1) | Md4 stays off through the glitch |
-| 4 | reset, tt | none | 0.115 (switch 4) | 358 (switch 3 output, 16.0078 us) | Md conducts 1.2 ns after OUT passes VR3 - w, Mf too weak to carry the well |
+| 4 | reset, tt | none | 0.115 (switch 4) | 358 (switch 3 output, 16.0078 us) | Md conducts 1.2 ns after OUT passes VR3 - w and Mf is too weak to carry the well |
 | 5 | reset, ff_hot | none | 1.305 (switch 3) | 342 (switch 3 output, 16.0067 us) | as run 4 |
 | 6 | reset, tt | run 3 and the wider Mf | 0.001 | 242 (switch 2 output, 16.0083 us) | the rail junction at the assertion rises from 99 to 165 mV |
 | 7 | reset, ff_hot | as run 6 | 0.114 (switch 4, at the assertion) | 264 (switch 2 output, 16.0072 us) | rail junction of switch 4 at the assertion 219 mV |
@@ -66,18 +66,18 @@ Every run is a private deck on the schematic power stage with the extracted bank
 | 18 | complete bench, ff_hot | as run 6 | 0.114 (switch 4, RST_N assertion) | 264.1 (switch 2 output, 274.007 us) | |
 | 19 | complete bench, ss_cold | all three changes | 0.000085 | 289.0 (switch 1 rail, 36.54 us) | |
 | 20 | complete bench, tt | all three changes | 0.00088 | 241.3 (switch 2 output, 274.008 us) | |
+| 21 | complete bench, ff_hot | all three changes | 0.114 (switch 4, RST_N assertion) | 264.1 (switch 2 output, 274.007 us) | |
 
 ## Results
 
-The complete power-up bench was run through `signoff sim` on the last commit of this work, with the extracted comparator bank and the schematic power stage. The ff_hot figures come from the commit before the selector 1 change, which only acts while VR1 is below the threshold of Mc.
-
+The complete power-up bench was run through `signoff sim` on the last commit of this work, with the extracted comparator bank and the schematic power stage.
 | Corner | Off current, worst switch (mA) | Forward bias (mV) | Settled n-well error (mV) |
 |---|---|---|---|
 | ss_cold | 0.000085 | 289.0 (switch 1 rail junction, 36.54 us) | 0.029 |
 | tt | 0.00088 | 241.3 (switch 2 output junction, 274.008 us) | 0.042 |
-| ff_hot | 0.114 (switch 4, 270.02 us) | 264.1 (switch 2 output junction, 274.007 us) | 0.099 |
+| ff_hot | 0.114 (switch 4, 270.02 us) | 264.1 (switch 2 output junction, 274.007 us) | 0.082 |
 
-PG still drops for 14 ns after its rise in the descending run at ss_cold (154.524, 154.570 and 154.584 us), and rises for 37 ns at its fall (176.176, 176.213 and 176.243 us). The selectors now ride through both.
+PG still drops for 14 ns after its rise in the descending run at ss_cold (154.524, 154.570 and 154.584 us), and at its fall it comes back for 30 ns (176.176, 176.213 and 176.243 us). The selectors now ride through both.
 
 The ss_hot and ff_cold corners were not run on the complete bench.
 
