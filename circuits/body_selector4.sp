@@ -45,8 +45,16 @@ XCG1 G1 VR cap_cmim w=20u l=20u
 * Sense OUT above the rail minus w
 * Equal density with the second replica; the sink is four times the replica current.
 * The replica runs at about 2 uA/um, so that the sense node slews fast on a rising OUT.
-XMSU XU G1 OUT OUT sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMSU XU G1 XS OUT sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XMKU XU N1 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Rearm the sense on each rise of ABOVE
+* While ABOVE is low the sense is cut from OUT and XU is cleared. The sink alone leaves XU
+* 0.4 V above a falling OUT at ss_cold, so a short drop of ABOVE (a pg glitch or a short
+* reset) would otherwise arm Md with OUT far below the rail. Md is disarmed while ABOVE is
+* low, so clearing XU changes nothing else.
+XMSS XS ABOVEB OUT OUT sg13_hv_pmos w=32u l=0.4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ twice MSU, so the sense keeps its speed
+XMKR XU ABOVEB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ clears XU within a few ns of the slow rise of ABOVEB
 
 * Buffer the UP sense
 * XU drives only this small inverter, whose pull-up draws from the rail as in the HI buffer.
@@ -55,10 +63,19 @@ XMPUB UPB XU VMAX VMAX sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMNUP UP UPB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMPUP UP UPB VMAX VMAX sg13_hv_pmos w=12u l=0.4u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
+* Bias a low-density replica for Mf
+* About a tenth of the density of replica 0 lets Mf be ten times wider for the same leakage,
+* so that it carries the well and the off gate past the rail on a fast rise of OUT.
+XMR2 G2 G2 VR VR sg13_hv_pmos w=500u l=0.4u ng=50 as=88p ad=85p ps=538u pd=518u $ about the current of replica 0
+XR2 G2 N2 VSS rhigh w=0.5u l=48u b=0
+XMN2 N2 N2 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Hold G2 against the gate capacitance of Mf on a fast rise of OUT
+XCG2 G2 VR cap_cmim w=100u l=100u $ about 15 pF
+
 * Follow OUT past the rail without a sense delay
 * The gate sits one replica threshold below the rail, so this device conducts as soon as
-* OUT passes the rail and leaks about 12 uA from the well while OUT is below it.
-XMF VMAX G0 OUT VMAX sg13_hv_pmos w=200u l=0.4u ng=20 as=42p ad=38p ps=221.8u pd=207.6u
+* OUT passes the rail and leaks about 14 uA from the well at tt while OUT is below it.
+XMF VMAX G2 OUT VMAX sg13_hv_pmos w=2000u l=0.4u ng=200 as=383p ad=380p ps=2097u pd=2076u
 
 * Flag the switch as on
 * The skew drops the flag with the gate about 1 V below the well, so that the release
