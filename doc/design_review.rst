@@ -219,9 +219,9 @@ Findings 11 to 14 above are closed by the same rebuild, as their rows now say.
        conducts only while OUT is above VRn - w.
      - Power-up bench (``benches/powerup.sp``), pg rise in bands 1 and 3, rows ``powerup_off_current``
        and ``powerup_forward_bias``. Md is permitted by the UP sense of each selector
-       (``circuits/body_selector2.sp`` to ``body_selector4.sp``).
-       Still open at ss_cold: switch 4 carries 5.85 mA, with its rail junction 566 mV forward
-       biased, at the pg rise of the descending run.
+       (``circuits/body_selector2.sp`` to ``body_selector4.sp``). At ss_cold pg dropped for 14 ns
+       after its rise and a stale UP sense armed Md4 when it rose again (5.85 mA, 566 mV). The UP
+       sense of selector 4 is now cleared while above[4] is low (power-up pg rise note).
    * - 16
      - Band 1 to band 0. OUT settles at 1.63 V, 0.37 V under VR3 and inside the pair's dead band,
        with above[3] low and the rail tie released, so VMAX3 and gate 3 drift below VR3.
@@ -248,8 +248,10 @@ Findings 11 to 14 above are closed by the same rebuild, as their rows now say.
        is also disarmed by above[n] low.
      - Step bench, jumps from band 3 to bands 1 and 0 printing VR2 - VMAX2 and switch 2 current, rows
        ``step_forward_bias`` and ``step_reverse_current``. Power-up bench, RST_N asserted in band 3,
-       row ``powerup_forward_bias``. Still open: a middle level cancelled on a fast down-jump leaves
-       the well of the middle switch with no tie (sensed power path note).
+       row ``powerup_forward_bias``. The falling senses are about four times faster than before
+       (HI 4.0 ns and UP 2.4 ns after the crossing at tt), but not within the 0.2 ns that the rule
+       asks at a 0.6 V/ns fall (selector note). Still open: a middle level cancelled on a fast
+       down-jump from band 3, whose well gives the turn-off charge while Mc waits for the HI sense.
    * - 19
      - pg rises in band 3 with OUT at 0 V. OUT passes VR4 at about 2 V/ns, and 0.3 ns of sense
        delay leaves OUT 0.4 to 0.5 V above VMAX4 before Md4 acts.
@@ -258,8 +260,11 @@ Findings 11 to 14 above are closed by the same rebuild, as their rows now say.
        off switch is released once above[n] is high. The turn-on edge has two slopes, fast until
        the switch carries the load, then about 0.5 V/ns.
      - Step bench, band 0 to band 3 printing OUT - VMAXn and the OUT slew, and the band 3 power-up
-       run, rows ``step_forward_bias`` and ``powerup_forward_bias``. Still open: sense and tie
-       together take about 1 ns, so OUT passes the rail by about 0.4 V (sensed power path note).
+       run, rows ``step_forward_bias`` and ``powerup_forward_bias``. Mf is 2000 um on its own
+       low-density replica, so OUT - VMAXn on the band 0 to 3 jump fell from about 460 to 280 mV at
+       tt. Its leakage with OUT 0.3 V below the rail is 29.6 uA at ff_hot by a DC run of the device
+       alone, over the plan's 20 uA (the 200 um device of the last landing leaked 31.1 uA), and is
+       listed.
    * - 20
      - VR3 at 1.94 V and VR4 at 1.751 V at ss_hot. In band 1 OUT is 1.874 V, inside switch 4's
        window, so Mc4 and Md4 carry 13 mA from OUT into VR4 for the whole dwell (20 mA at tt).
@@ -268,9 +273,10 @@ Findings 11 to 14 above are closed by the same rebuild, as their rows now say.
      - Mc is released once above[n] is high and switch n's on flag is low. Rails vary
        independently within 3%.
      - Step bench, bands 1 and 2 held with VR3 -3% and VR4 +3% and with VR2 -3% and VR3 +3%, printing
-       tie currents and rail-pin currents, row ``step_mixed_reverse_current``. The row still misses at tt
-       and ss_hot (1.93 mA into the VR3 pin in band 2), so the planted fault
-       ``tests/faults/rail_tie_release.patch``, which removes the release, is listed and not yet judged.
+       tie currents and rail-pin currents, row ``step_mixed_reverse_current``. Both holds used to start
+       on rails still charging (VR3 at 1.40 V instead of 2.06 V), which gave the 1.93 mA of the last
+       landing. They now start from a 2 us supply ramp and print the rail voltages. The planted fault
+       ``tests/faults/rail_tie_release.patch`` removes the release and gives 18.6 mA at tt.
    * - 21
      - Dropping the bank's schematic blocks from the models configuration leaves the threshold
        rows, the pair margins and the comparator delays with no netlist.
