@@ -81,6 +81,10 @@ XPOWER SELH1 SELH2 SELH3 SELH4 SELB1 SELB2 SELB3 SELB4 SELC1 SELC2 SELC3 SELC4
 
 .control
 set num_threads=1
+* Take every operating point from a supply ramp, because Newton does not always converge
+* from scratch with the ties of an off switch in their window. The ramp runs 2 us, ten time
+* constants of the rail capacitors, so that each run starts on settled rails.
+optran 0 0 0 1n 2u 20n
 tran 0.1n 1750n
 
 * Sign the switch currents, positive from the rail into OUT
@@ -261,11 +265,8 @@ echo "forward_bias_mv = $&fb4"
 * Hold bands 1 and 2 with neighbouring rails at opposite tolerances
 * The codes start in band 1 and hold band 2 from 100 ns, so short runs of the same deck serve.
 echo "band 1 held with VR3 at -3% and VR4 at +3%"
-* Take each new operating point from a supply ramp, because Newton does not always converge
-* from scratch at ss_cold with the rails apart. The ramp runs 2 us, ten time constants of the
-* rail capacitors, so that each hold starts on settled rails. The rail voltages at the start
-* of each window are printed.
-optran 0 0 0 1n 2u 20n
+* Each hold takes its operating point from the same supply ramp. The rail voltages at the
+* start of each window are printed.
 alter VSRC3 = 1.94
 alter VSRC4 = 1.751
 tran 0.1n 95n
