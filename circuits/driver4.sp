@@ -1,6 +1,6 @@
 * Gate driver 4
 
-.subckt driver4 SELH SELB GATE VMAX RAIL FLAG1 FLAG2 FLAG3 FLAG VSS
+.subckt driver4 SELH SELB GATE VMAX RAIL FLAG1 FLAG2 FLAG3 VSS
 * Wait for every other switch to stop
 * The select pulls GO up only while no other on flag is high. The flags sit in their
 * own well domains and only drive NMOS gates, so no level shifting is needed.
@@ -23,8 +23,8 @@ XMPG2 G2 G1 RAIL RAIL sg13_hv_pmos w=80u l=0.4u ng=8 as=17p ad=13.6p ps=103.4u p
 * raises it within about half a nanosecond and the turn-on waits for the interlock alone.
 XMNS1 S1 SELH VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPS1 S1 SELH VMAX VMAX sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMNS2 S2 S1 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=3 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-XMPS2 S2 S1 VMAX VMAX sg13_hv_pmos w=48u l=0.4u ng=5 as=9.79p ad=9.79p ps=59.64u pd=59.64u
+XMNS2 S2 S1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+XMPS2 S2 S1 VMAX VMAX sg13_hv_pmos w=32u l=0.4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
 
 * Stop at once on the fast fall of the select
 XMN1 B G2 NB VSS sg13_hv_nmos w=120u l=0.45u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u
@@ -43,21 +43,4 @@ XMP2 C B RAIL RAIL sg13_hv_pmos w=600u l=0.4u ng=60 as=105.4p ad=102p ps=641.1u 
 * Edges under 1 ns into about 20 pF at ss with VR4 low
 XMP3 GATE C VMAX VMAX sg13_hv_pmos w=1600u l=0.4u ng=160 as=275p ad=272p ps=1675u pd=1654u
 XMN3 GATE C VSS VSS sg13_hv_nmos w=600u l=0.45u ng=60 as=105p ad=102p ps=641.1u pd=620.4u
-
-* Take the first part of the turn-off charge from the rail
-* The rail device conducts while the select is off and this switch's own flag is high.
-* The flag falls with the gate about 1 V below the well, before the gate reaches the
-* rail, so a well that floats above the rail on a cancelled middle level keeps its charge.
-* All three stages run on the well, so that R reaches VMAX and holds the rail device off
-* in both directions.
-XMNFB FB FLAG VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPFB FB FLAG VMAX VMAX sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPO1 PO S2 VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
-XMPO2 RN FB PO VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
-XMNO1 RN S2 VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-XMNO2 RN FB VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-XMNR R RN VSS VSS sg13_hv_nmos w=240u l=0.45u ng=24 as=44.2p ad=40.8p ps=268.8u pd=248.2u
-XMPR R RN VMAX VMAX sg13_hv_pmos w=160u l=0.4u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u
-* Wider than the final pull-up, so that the rail carries most of the charge
-XMPL GATE R RAIL VMAX sg13_hv_pmos w=2400u l=0.4u ng=240 as=411p ad=408p ps=2503u pd=2482u
 .ends driver4

@@ -86,3 +86,7 @@ The quiescent bench at tt gave 0.161 mW (143 s of CPU time), as on main. The rai
 | VR4 - VMAX4 | 303 mV at tt, 324 mV at ss_cold | Hidden on main by the larger figures of switches 2 and 3, and not read there per switch, so the share of this change is not known |
 
 Holding XMP3 until the flag falls (runs 4 to 6) is the next step for the middle well, but it needs a second condition that ends the rail phase without the flag, and the turn-off of switch 4 on the band 0 to 3 jump must then be checked at every corner.
+
+## Reverted
+
+The rail phase was taken out again before landing, and drivers 2 to 4 are back to the interlock timing note's circuit. The power-up bench at ff_cold (`signoff sim signoff/ortdss.toml powerup --corner ff_cold`, extracted bank) read powerup_off_current 6.08 mA in run 1 and 6.10 mA in run 2, against 0.041 mA before this change. Both come from switch 3 as pg falls with every rail up. While XMP3 draws its share of the turn-off charge from the well, VMAX3 sags to 1.985 V with VR3 at 2.055 V. The gate then comes within 50 mV of the sagging well at 66.6946 us, while it is still 80 mV under the rail and the switch carries 6 mA of its own turn-off edge, so the bench counts the switch as off and reads the edge as off current. The step bench figures of this change did not meet their rows either (table above), so the better VR2 - VMAX2 was not worth a power-up row.
