@@ -252,8 +252,9 @@ Findings 11 to 14 above are closed by the same rebuild, as their rows now say.
        (HI 4.0 ns and UP 2.4 ns after the crossing at tt), but not within the 0.2 ns that the rule
        asks at a 0.6 V/ns fall (selector note). Still open: a middle level cancelled on a fast
        down-jump from band 3, whose well gives the turn-off charge while Mc waits for the HI sense.
-       Drivers 2 to 4 now charge a turning-off gate from the rail until the switch's own flag
-       falls, which lowered VR2 - VMAX2 there from 876 to 557 mV at tt (rail-phase turn-off note).
+       Charging a turning-off gate from the rail until the switch's own flag falls lowered
+       VR2 - VMAX2 there from 876 to 557 mV at tt, but it was taken out again, because it made
+       the power-up bench read 6.1 mA of off current at ff_cold (rail-phase turn-off note).
    * - 19
      - pg rises in band 3 with OUT at 0 V. OUT passes VR4 at about 2 V/ns, and 0.3 ns of sense
        delay leaves OUT 0.4 to 0.5 V above VMAX4 before Md4 acts.

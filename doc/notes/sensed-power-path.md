@@ -59,7 +59,7 @@ Run 14 tried to give a switch arriving from above, or a middle level cancelled o
 
 ## Remaining
 
-These cases still missed their rows in run 13. The work went on in four notes: the sensed selector note (faster falling senses, the trace of the three-level down-jump and the mixed-tolerance holds, runs 15 to 20), the interlock timing note (dead time and handover gap), the rail-phase turn-off note (drivers 2 to 4 charge a turning-off gate from the rail first, runs 1 to 6 of that note) and the power-up pg rise note (the pg glitch, the wider Mf and the rail tie of switch 1).
+These cases still missed their rows in run 13. The work went on in four notes: the sensed selector note (faster falling senses, the trace of the three-level down-jump and the mixed-tolerance holds, runs 15 to 20), the interlock timing note (dead time and handover gap), the rail-phase turn-off note (drivers 2 to 4 charge a turning-off gate from the rail first, runs 1 to 6 of that note, taken out again because it broke the power-up off current at ff_cold) and the power-up pg rise note (the pg glitch, the wider Mf and the rail tie of switch 1).
 
 | Case | Figure at tt | Cause |
 |---|---|---|
