@@ -7,17 +7,22 @@ XMA VMAX OUT VR VMAX sg13_hv_pmos w=400u l=0.4u ng=40 as=79p ad=76p ps=435.8u pd
 XMB VMAX VR OUT VMAX sg13_hv_pmos w=1000u l=0.4u ng=100 as=173p ad=170p ps=1055u pd=1034u
 
 * Bias a replica of the sense devices from the rail
-* The replica runs at about 60 nA/um, so the sense devices below stay in weak inversion
-* and their ratios set the offsets.
-XMR0 G0 G0 VR VR sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XR0 G0 N0 VSS rhigh w=0.5u l=134u b=0
+XMR0 GD GD VR VR sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XR0 GD N0 VSS rhigh w=0.5u l=134u b=0
 XMN0 N0 N0 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Hold G0 to the rail, because the gate capacitance of Mf and the sense device would
-* otherwise carry it up with a fast rise of OUT and blind both.
+
+* Tap the sense gate above the replica gate
+* G0 sits 14% of the replica's source-gate voltage above GD. That share of a threshold falls with
+* temperature while the density offset of the sense device rises with it, so the HI trip
+* stays between 0.13 and 0.16 V at every corner instead of spreading from 0.095 to 0.2 V.
+XRGA VR G0 VSS rhigh w=0.5u l=258u b=0
+XRGB G0 GD VSS rhigh w=0.5u l=42u b=0
+* Hold G0 to the rail, because the gate capacitance of the sense device would otherwise
+* carry it up with a fast rise of OUT.
 XCG0 G0 VR cap_cmim w=45u l=45u
 
 * Sense OUT above the rail plus w
-* Seven times the replica density in the sense device trips it about 0.13 V above the rail.
+* The sense device runs at about twice the replica density at its trip.
 * The sink is four times the replica current and XH drives one small
 * inverter, so that XH falls with OUT in a few nanoseconds instead of fifteen. The sink
 * current flows only while OUT is above the trip.
