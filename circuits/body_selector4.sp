@@ -12,9 +12,9 @@ XR0 GD N0 VSS rhigh w=0.5u l=48u b=0
 XMN0 N0 N0 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Tap the sense gate above the replica gate
-* G0 sits 14% of the replica's source-gate voltage above GD. That share of a threshold falls with
-* temperature while the density offset of the sense device rises with it, so the HI trip
-* stays between 0.13 and 0.16 V at every corner instead of spreading from 0.095 to 0.2 V.
+* G0 sits 14% of the replica's source-gate voltage above GD. That share of a threshold
+* falls with temperature while the density offset of the sense device rises with it, so
+* the HI trip stays between 0.13 and 0.16 V at every corner instead of 0.095 to 0.2 V.
 XRGA VR G0 VSS rhigh w=0.5u l=258u b=0
 XRGB G0 GD VSS rhigh w=0.5u l=42u b=0
 * Hold G0 to the rail, because the gate capacitance of the sense device would otherwise
