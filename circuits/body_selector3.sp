@@ -61,18 +61,19 @@ XMNUP UP UPB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u 
 XMPUP UP UPB VMAX VMAX sg13_hv_pmos w=12u l=0.4u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * Bias a low-density replica for Mf
-* About a tenth of the density of replica 0 lets Mf be ten times wider for the same leakage,
-* so that it carries the well and the off gate past the rail on a fast rise of OUT.
-XMR2 G2 G2 VR VR sg13_hv_pmos w=500u l=0.4u ng=50 as=88p ad=85p ps=538u pd=518u $ about the current of replica 0
-XR2 G2 N2 VSS rhigh w=0.5u l=85u b=0
-XMN2 N2 N2 VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* The rppd sets the replica current with no NMOS diode in the path. With rhigh's 25% spread,
+* its tempco and a second threshold in the headroom, Mf leaked twice as much at ff_hot as at tt.
+* The replica is nearly as wide as Mf and draws about 2.7 times its old current, so that R2
+* is no larger than the old rhigh and G2 settles back as fast after a rise of OUT couples it up.
+XMR2 G2 G2 VR VR sg13_hv_pmos w=2000u l=0.4u ng=200 as=383p ad=380p ps=2097u pd=2076u
+XR2 G2 VSS VSS rppd w=0.5u l=389u b=0
 * Hold G2 against the gate capacitance of Mf on a fast rise of OUT
-XCG2 G2 VR cap_cmim w=100u l=100u $ about 15 pF
+XCG2 G2 VR cap_cmim w=110u l=110u $ about 18 pF
 
 * Follow OUT past the rail without a sense delay
 * The gate sits one replica threshold below the rail, so this device conducts as soon as
-* OUT passes the rail and leaks about 14 uA from the well at tt while OUT is below it.
-XMF VMAX G2 OUT VMAX sg13_hv_pmos w=2000u l=0.4u ng=200 as=383p ad=380p ps=2097u pd=2076u
+* OUT passes the rail and leaks about 9 uA from the well at tt while OUT is below it.
+XMF VMAX G2 OUT VMAX sg13_hv_pmos w=2400u l=0.4u ng=240 as=460p ad=456p ps=2516u pd=2491u
 
 * Flag the switch as on
 * The skew drops the flag with the gate about 1 V below the well, so that the release
