@@ -263,11 +263,11 @@ Findings 11 to 14 above are closed by the same rebuild, as their rows now say.
        off switch is released once above[n] is high. The turn-on edge has two slopes, fast until
        the switch carries the load, then about 0.5 V/ns.
      - Step bench, band 0 to band 3 printing OUT - VMAXn and the OUT slew, and the band 3 power-up
-       run, rows ``step_forward_bias`` and ``powerup_forward_bias``. Mf is 2000 um on its own
-       low-density replica, so OUT - VMAXn on the band 0 to 3 jump fell from about 460 to 280 mV at
-       tt. Its leakage with OUT 0.3 V below the rail is 29.6 uA at ff_hot by a DC run of the device
-       alone, over the plan's 20 uA (the 200 um device of the last landing leaked 31.1 uA), and is
-       listed.
+       run, rows ``step_forward_bias`` and ``powerup_forward_bias``. Mf is 2400 um, biased from a
+       2000 um replica on an rppd with no NMOS diode, so OUT - VMAXn on the band 0 to 3 jump fell
+       from about 460 to 256 mV at tt. Its leakage with OUT 0.3 V below the rail is at most
+       15.0 uA (selector 4, ff_hot) by a DC run of each selector alone, within the plan's 20 uA
+       (selector window and leakage note).
    * - 20
      - VR3 at 1.94 V and VR4 at 1.751 V at ss_hot. In band 1 OUT is 1.874 V, inside switch 4's
        window, so Mc4 and Md4 carry 13 mA from OUT into VR4 for the whole dwell (20 mA at tt).

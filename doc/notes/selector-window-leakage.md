@@ -121,6 +121,20 @@ Each attempt was judged first by the private DC deck at tt, ss_cold, ss_hot, ff_
 | Plan item | Best figure | Status |
 |---|---|---|
 | sense_window (HI and UP trips within 0.1 to 0.2 V at every corner) | HI +136.5 to +158.5 mV and UP -109.5 to -142.5 mV over selectors 2 to 4 and five corners (attempt 3, kept) | met on the schematic, from the private DC deck |
-| mf_leakage (under 20 uA with OUT 0.3 V below the rail) | 14.98 uA at ff_hot in selector 4 (attempt 7, not kept). On this branch it stays at 21.3, 24.2 and 29.6 uA for selectors 2, 3 and 4 | missed |
+| mf_leakage (under 20 uA with OUT 0.3 V below the rail) | 14.98 uA at ff_hot in selector 4 (attempt 7, taken forward on main, see below) | met on the schematic, from the private DC deck |
 
-The leakage is still missed because the replica current of main rises 2.2 times from tt to ff_hot through the rhigh's spread and tempco and the second threshold in its headroom. Attempt 7 removes that cause, but its step run read 0.0662 mA of backward current in switch 3 against 0.0626 mA on main. You can take attempt 7 forward once the step bench has been run again with it.
+The leakage of the old bias rose 2.2 times from tt to ff_hot through the rhigh's spread and tempco and the second threshold in its headroom. Attempt 7 removes that cause. Its step run read 0.0662 mA of backward current in switch 3 against 0.0626 mA, which is 3.6 uA against a 1 mA row, so attempt 7 was taken forward on main after the runs below.
+
+## Attempt 7 on main
+
+Main carries attempts 3 and 7 from commit 0527c33. The step bench was run at every corner with `signoff sim signoff/ortdss.toml step --corner CORNER` on the schematic power stage. Main's figures are from the same runs on 69d6ca3, before the merge.
+
+| Corner | step_reverse_current (mA), main / attempt 7 | step_forward_bias (mV) | step_mixed_reverse_current (mA) | step_offwell_forward_bias (mV) |
+|---|---|---|---|---|
+| tt (run 4 above) | 0.0626 / 0.0662 | 869.5 / 868.4 | -0.028 / -0.034 | 0.036 / 0.036 |
+| ss_cold | 81.1 / 79.1 | 891.2 / 891.7 | -0.018 / -0.023 | 0.029 / 0.029 |
+| ss_hot | 0.159 / 0.049 | 716.6 / 714.0 | -0.026 / -0.031 | 0.047 / 0.047 |
+| ff_cold | 0.028 / 0.022 | 930.6 / 930.2 | -0.033 / -0.039 | 0.032 / 0.029 |
+| ff_hot | 1.33 / 1.45 | 840.1 / 839.7 | -0.047 / -0.052 | 0.065 / 0.049 |
+
+The handover gaps and dead times moved by less than 1% at every corner. The planted rail tie fault still reads 18.67 mA of step_mixed_reverse_current at tt.
