@@ -44,15 +44,15 @@ Every row not met is listed with its reason in `signoff/pending`, which CI print
 | function_typical | 0 missed or extra steps on the 2 us record at tt | 0 (16 required, 3 optional) | | extracted bank | met |
 | function | 0 at every corner | 0 | 0 at every corner | extracted bank | met |
 | drop | at most 100 mV, worst rail | 53.8 mV | 68.5 mV (ss_hot) | extracted bank | met |
-| settling | at most 30 ns | 19.6 ns | 26.7 ns (ss_hot) | extracted bank | met |
-| bbm_dip | at most 300 mV | 137 mV | 205 mV (ss_cold) | extracted bank | met |
+| settling | at most 30 ns | 19.2 ns | 23.2 ns (ss_hot) | extracted bank | met |
+| bbm_dip | at most 300 mV | 113 mV | 150 mV (ss_hot) | extracted bank | met |
 | efficiency | at least 88% at tt | 95.6% | | extracted bank | met |
 | threshold_error_070 | within 15 mV, 3 sigma of 30 samples at tt | -6.75 mV | | extracted bank | met |
 | threshold_error_080 | within 15 mV, 3 sigma of 30 samples at tt | -7.05 mV | | extracted bank | met |
 | threshold_error_090 | within 15 mV, 3 sigma of 30 samples at tt | -7.52 mV | | extracted bank | met |
 | quiescent | at most 0.5 mW at tt | 0.161 mW | | extracted bank | met |
-| powerup_off_current | at most 1 mA | 0.115 mA | 5.85 mA (ss_cold) | extracted bank | open |
-| powerup_nwell | at most 50 mV | 0.071 mV | 0.099 mV (ff_hot) | extracted bank | met |
+| powerup_off_current | at most 1 mA | 0.0012 mA | 0.062 mA (ff_hot) | extracted bank | met |
+| powerup_nwell | at most 50 mV | 0.036 mV | 0.050 mV (ff_hot) | extracted bank | met |
 | model_agreement | within 2 points | | | | open: model not built |
 | model_efficiency_20us | at least 93% (stretch) | | | | open: model not built |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | | | | open: not built |
@@ -62,14 +62,14 @@ The project adds its own rows for the limits that the design review set, judged 
 
 | Row | Limit | At tt | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| step_forward_bias | at most 300 mV | 852 mV | 914 mV (ff_cold) | schematic | open |
-| step_reverse_current | at most 1 mA | 42.6 mA | 45.6 mA (ff_hot) | schematic | open |
-| step_handover_gap | at most 1.5 ns | 3.91 ns | 4.03 ns (ff_hot) | schematic | open |
-| step_dead_time | 0.2 to 0.8 ns | 0.25 to 1.99 ns | 0.006 to 3.07 ns | schematic | open |
-| step_offwell_forward_bias | at most 300 mV | 0.07 mV | 0.098 mV (ff_hot) | schematic | met |
-| step_mixed_reverse_current | at most 1 mA | 1.93 mA | 1.93 mA (tt), met at ss_cold, ff_hot, ff_cold | schematic | open |
-| record_forward_bias | at most 300 mV | 866 mV | 913 mV (ff_cold) | extracted bank | open |
-| powerup_forward_bias | at most 300 mV | 358 mV | 566 mV (ss_cold) | extracted bank | open |
+| step_forward_bias | at most 300 mV | 868 mV | 930 mV (ff_cold) | schematic | open |
+| step_reverse_current | at most 1 mA | 0.066 mA | 79.1 mA (ss_cold), 1.45 mA (ff_hot), met at ss_hot and ff_cold | schematic | open |
+| step_handover_gap | at most 1.5 ns | 2.46 ns | 3.25 ns (ss_hot) | schematic | open |
+| step_dead_time | 0.2 to 0.8 ns | 0.39 to 1.02 ns | 0.16 to 1.80 ns (ff_cold to ss_hot), met at ff_hot | schematic | open |
+| step_offwell_forward_bias | at most 300 mV | 0.036 mV | 0.049 mV (ff_hot) | schematic | met |
+| step_mixed_reverse_current | at most 1 mA | -0.034 mA | -0.023 mA (ss_cold) | schematic | met |
+| record_forward_bias | at most 300 mV | 884 mV | 928 mV (ff_cold) | extracted bank | open |
+| powerup_forward_bias | at most 300 mV | 226 mV | 287 mV (ss_cold) | extracted bank | met |
 | comparator_pair_margin_070, _090 | at least 0 mV | 179 mV, 181 mV | 21.7 mV, 26.4 mV (ss_hot) | schematic comparator | met |
 | comparator_delay_rise, _fall | at most 10 ns at ss_cold | | 0.68 ns, 5.59 ns | schematic comparator | met |
 
@@ -81,8 +81,9 @@ row.
 `signoff run signoff/ortdss.toml` ends SIGNOFF OPEN: every row it misses is on the pending list.
 Two faults are planted. The layout fault (`tests/faults/cap_strap_short.patch`, a capacitor strap
 that stops short of its via) is caught by LVS. The power-path fault
-(`tests/faults/rail_tie_release.patch`, the rail tie of switch 4 never released) cannot be judged
-yet, because the row it aims at, step_mixed_reverse_current, misses without it, so it is listed.
+(`tests/faults/rail_tie_release.patch`, the rail tie of switch 4 no longer released once a higher
+rail is selected) is caught by step_mixed_reverse_current, which reads 27.2 mA (ff_cold) in the
+faulted copy.
 
 The drawn bank has its own configuration, `signoff/comparator_bank.toml`, judged in the same CI run.
 
@@ -149,28 +150,26 @@ CI (`.ci/run`) installs the Python packages, builds everything from source with 
 
 ## CPU time
 
-User CPU of one ngspice run with one thread. The powerup figure and the record at ss_cold are the
-CPU times of those runs in this landing's clean-clone CI run, read from the process table. The
-others were measured with `signoff sim signoff/ortdss.toml BENCH --corner tt -j 1` during this
-landing's work, on a shared machine.
+User CPU of one ngspice run with one thread, read from the process table during this landing's
+clean-clone CI run on 8 cores, where the runs shared the machine with each other.
 
-| Bench | What it runs | CPU at tt |
-|---|---|---|
-| record | whole circuit, 3 us power-on, band holds, lead-in and the 2 us record | 340 s (about 30 min at ss_cold) |
-| drop | whole circuit, 3 us power-on, each band held 250 ns | 68 s |
-| quiescent | whole circuit, 3 us power-on, each band held 200 ns | 80 s |
-| powerup | whole circuit, three runs of 110 us and the reset case | about 18 min at every corner |
-| threshold | extracted comparator bank, slow ramps through the thresholds | 482 s for 30 samples |
-| step | power stage, steps, jumps, staircase, ramps and mixed-tolerance holds | 256 s |
-| comparator_cm | one comparator, common-mode sweep and delay ramps | 3.3 s |
+| Bench | What it runs | CPU at tt | Slowest corner |
+|---|---|---|---|
+| record | whole circuit, 3 us power-on, band holds, lead-in and the 2 us record | 863 s | 2635 s (ss_cold) |
+| drop | whole circuit, 3 us power-on, each band held 250 ns | 223 s | 622 s (ss_cold) |
+| quiescent | whole circuit, 3 us power-on, each band held 200 ns | 201 s | |
+| powerup | whole circuit, three runs of 110 us and the reset case | 1897 s | 1969 s (ss_cold) |
+| threshold | extracted comparator bank, slow ramps through the thresholds | about 21 s a sample, 30 samples | |
+| step | power stage, three supply ramps, steps, jumps, staircase, ramps and mixed-tolerance holds | 499 s | 1046 s (ss_cold) |
+| comparator_cm | one comparator, common-mode sweep and delay ramps | a few seconds | |
 
-The comparator_bank configuration runs DRC, LVS and 90 threshold samples of the extracted bank
-(tt, ss_cold, ff_hot), about 22 CPU-minutes (443 s for the 30 samples at tt).
+The planted power-path fault runs the step bench again at every corner. The comparator_bank
+configuration runs DRC, LVS and 90 threshold samples of the extracted bank (tt, ss_cold, ff_hot).
 
-A whole `.ci/run` on a clean clone of this landing, with an empty HOME, took 40 minutes of wall time
-on 8 cores. The bench times above add up to about 220 CPU-minutes, more than twice the plan's 100,
-most of it in the five power-up runs and the record at ss_cold. On a 2-core machine CI would take
-close to its two-hour limit.
+A whole `.ci/run` on a clean clone of this landing, with an empty HOME, took 71 minutes of wall
+time on 8 cores. The runs of `signoff/ortdss.toml` add up to about 400 CPU-minutes, four times the plan's 100, most
+of it in the five power-up runs and the five records. On a 2-core machine CI would take more than
+three hours.
 
 ## Files
 
