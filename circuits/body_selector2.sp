@@ -60,7 +60,7 @@ XMPUB UPB XU VMAX VMAX sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMNUP UP UPB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMPUP UP UPB VMAX VMAX sg13_hv_pmos w=12u l=0.4u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* Bias a low-density replica for Mf
+* Bias a replica for Mf
 * The rppd sets the replica current with no NMOS diode in the path. With rhigh's 25% spread,
 * its tempco and a second threshold in the headroom, Mf leaked twice as much at ff_hot as at tt.
 * The replica is nearly as wide as Mf and draws about 2.7 times its old current, so that R2

@@ -249,8 +249,8 @@ Findings 11 to 14 above are closed by the same rebuild, as their rows now say.
      - Step bench, jumps from band 3 to bands 1 and 0 printing VR2 - VMAX2 and switch 2 current, rows
        ``step_forward_bias`` and ``step_reverse_current``. Power-up bench, RST_N asserted in band 3,
        row ``powerup_forward_bias``. The falling senses are about four times faster than before
-       (HI 4.0 ns and UP 2.4 ns after the crossing at tt), but not within the 0.2 ns that the rule
-       asks at a 0.6 V/ns fall (selector note). Still open: a middle level cancelled on a fast
+       (HI 3.9 to 4.2 ns and UP 2.4 ns after the crossing at tt), but not within the 0.2 ns that
+       the rule asks at a 0.6 V/ns fall (sensed selector and selector window notes). Still open: a middle level cancelled on a fast
        down-jump from band 3, whose well gives the turn-off charge while Mc waits for the HI sense.
        Charging a turning-off gate from the rail until the switch's own flag falls lowered
        VR2 - VMAX2 there from 876 to 557 mV at tt, but it was taken out again, because it made

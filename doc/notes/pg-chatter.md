@@ -86,7 +86,7 @@ Currents from run 5 (schematic monitor). Each divider draws the same from its ra
 
 ## Step bench at tt
 
-Runs 13 and 14 print the same values. The figures of main's last commit are these:
+Runs 13 and 14 print the same values. The figures of main at 568139b, which still had the rail-phase turn-off, are these:
 
 | Figure | Value |
 |---|---|
