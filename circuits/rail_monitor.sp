@@ -4,17 +4,14 @@
 
 * Each rail is divided so that its sense node meets REF (0.70 V) at 90% of nominal.
 * While the rail is low, LOWn shorts the step resistor, and releasing it lowers the falling trip to 88%.
-* LOWn reaches the step switch through a 50 ns RC. A bare switch regenerates through the divider with
-* almost no capacitance in the loop, and the transient solver stalls at the trip.
+* LOWn drives the step switch directly, so the step is engaged within the comparator's own delay.
 
 * VR1 divider
 XRT1 VR1 SENSE1 VSS rppd w=0.5u l=48.64u b=23 $ with XRB and XRH, 4 uA at nominal
 XCF1 VR1 SENSE1 cap_cmim w=5.7u l=5.7u $ 49 fF, compensates the divider so that SENSE1 follows a ramp without lag
 XRB1 SENSE1 HYST1 VSS rppd w=0.5u l=46.81u b=7 $ 90% of nominal at 0.70 V
 XRH1 HYST1 VSS VSS rppd w=0.5u l=11.21u b=0 $ 2% hysteresis step
-XRG1 LOW1 GATE1 VSS rppd w=0.5u l=23.69u b=7 $ 100 kohm, with XCG1 bounds the hysteresis loop at 50 ns
-XCG1 GATE1 VSS cap_cmim w=18.25u l=18.25u $ 0.5 pF
-XMS1 HYST1 GATE1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 300 ohm, small against the step
+XMS1 HYST1 LOW1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 300 ohm, small against the step
 
 * VR1 comparator
 XMT1 TAILM1 NBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA, 1:5 of the bias diode, for a falling delay inside the +3% margin
@@ -32,9 +29,7 @@ XRT2 VR2 SENSE2 VSS rppd w=0.5u l=48.70u b=15
 XCF2 VR2 SENSE2 cap_cmim w=6.5u l=6.5u $ 64 fF, compensates the divider as XCF1
 XRB2 SENSE2 HYST2 VSS rppd w=0.5u l=46.64u b=7
 XRH2 HYST2 VSS VSS rppd w=0.5u l=12.59u b=0
-XRG2 LOW2 GATE2 VSS rppd w=0.5u l=23.69u b=7
-XCG2 GATE2 VSS cap_cmim w=18.25u l=18.25u
-XMS2 HYST2 GATE2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2 HYST2 LOW2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VR2 comparator, sized as VR1
 XMT2 TAILM2 NBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -52,9 +47,7 @@ XRT3 VR3 SENSE3 VSS rppd w=0.5u l=48.75u b=11
 XCF3 VR3 SENSE3 cap_cmim w=7.3u l=7.3u $ 80 fF, compensates the divider as XCF1
 XRB3 SENSE3 HYST3 VSS rppd w=0.5u l=46.46u b=7
 XRH3 HYST3 VSS VSS rppd w=0.5u l=13.95u b=0
-XRG3 LOW3 GATE3 VSS rppd w=0.5u l=23.69u b=7
-XCG3 GATE3 VSS cap_cmim w=18.25u l=18.25u
-XMS3 HYST3 GATE3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS3 HYST3 LOW3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VR3 comparator, sized as VR1
 XMT3 TAILM3 NBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -72,9 +65,7 @@ XRT4 VR4 SENSE4 VSS rppd w=0.5u l=48.84u b=8
 XCF4 VR4 SENSE4 cap_cmim w=8.1u l=8.1u $ 99 fF, compensates the divider as XCF1
 XRB4 SENSE4 HYST4 VSS rppd w=0.5u l=46.24u b=7
 XRH4 HYST4 VSS VSS rppd w=0.5u l=15.75u b=0
-XRG4 LOW4 GATE4 VSS rppd w=0.5u l=23.69u b=7
-XCG4 GATE4 VSS cap_cmim w=18.25u l=18.25u
-XMS4 HYST4 GATE4 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4 HYST4 LOW4 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VR4 comparator, sized as VR1
 XMT4 TAILM4 NBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
