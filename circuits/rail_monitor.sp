@@ -4,7 +4,9 @@
 
 * Each rail is divided so that its sense node meets REF (0.70 V) at 90% of nominal.
 * While the rail is low, LOWn shorts the step resistor, and releasing it lowers the falling trip to 88%.
-* LOWn drives the step switch directly, so the step is engaged within the comparator's own delay.
+* LOWn drives the step switch directly, so the step is released within the comparator's own delay.
+* Keep switching nets off the tracks beside SENSEn. About 10 fF to a falling gate net pulled SENSE4 back
+* across its trip before the step was released, and PG chattered.
 
 * VR1 divider
 XRT1 VR1 SENSE1 VSS rppd w=0.5u l=48.64u b=23 $ with XRB and XRH, 4 uA at nominal
