@@ -39,7 +39,7 @@ Attempt 1 is the change above. Times are in us of bench time.
 | 4 | 1 | schematic monitor | every corner | failed: the deck still saved GATE1 to GATE4, so wrdata wrote nothing | | |
 | 5 | 1 | schematic monitor | every corner | one rise, one fall | one rise, one fall | trips and currents in the tables below |
 | 6 | 1 | extracted bank | every corner | one rise, one fall | one rise, one fall | ss_cold: 154.514 and 176.163, ff_cold: 153.971 and 176.698 |
-| 7 | 1 | `signoff run signoff/comparator_bank.toml -j 2` | tt, ss_cold, ff_hot | | | SIGNOFF PASS, DRC 0, LVS match, threshold errors -7.92, -8.60 and -6.63 mV (ff_hot worst) |
+| 7 | 1 | `signoff run signoff/comparator_bank.toml -j 2` | tt, ss_cold, ff_hot | | | SIGNOFF PASS, DRC 0, LVS match, threshold errors -7.92, -8.60 and -6.63 mV (ff_hot worst), the same again after the comment change to rail_monitor.sp |
 | 8 | 1 | `signoff sim signoff/ortdss.toml powerup` | ss_cold | | | off current 6.7e-5 mA, forward bias 287.1 mV, n-well error 0.029 mV |
 | 9 | 1 | same | ff_cold | rise 43.963, fall 66.692 | rise 153.971, fall 176.698 | off current 6.54 mA (switch 3, 176.700 us), forward bias 268.8 mV, n-well error 0.039 mV |
 | 10 | main | same | ff_cold | rise 43.963, fall 66.692 | as run 2 | off current 6.10 mA (switch 3, 176.709 us), forward bias 268.9 mV, n-well error 0.039 mV |
