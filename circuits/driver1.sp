@@ -44,19 +44,40 @@ XMP2 C B RAIL RAIL sg13_hv_pmos w=320u l=0.4u ng=32 as=57.8p ad=54.4p ps=351.6u 
 * drawn through the well tie sagged VMAX1 by 0.2 V and left the gate short of the rail.
 XMP3 GATE C RAIL RAIL sg13_hv_pmos w=2800u l=0.4u ng=280 as=479.4p ad=476p ps=2916u pd=2895u
 
-* Pull the gate fast down to the knee
-* The series PMOS stops conducting once the gate is a threshold above KNEE, where
-* the switch already carries the load current.
-XMN3 NK C VSS VSS sg13_hv_nmos w=450u l=0.45u ng=45 as=78.2p ad=78.2p ps=475.6u pd=475.6u
+* Pull the gate fast down until the switch carries the load
+* The replica cut below ends this phase. KNEE only slows the last part of it, so that
+* the gate overshoots little during the delay of the cut.
+XMN3 NK CF VSS VSS sg13_hv_nmos w=450u l=0.45u ng=45 as=78.2p ad=78.2p ps=475.6u pd=475.6u
 XMK GATE KNEE NK VMAX sg13_hv_pmos w=600u l=0.4u ng=60 as=105p ad=102p ps=641.1u pd=620.4u
-XRK1 VMAX KNEE VSS rhigh w=1u l=39u b=0
+XRK1 VMAX KNEE VSS rhigh w=1u l=50u b=0
 XRK2 KNEE VSS VSS rhigh w=1u l=9u b=0
 * The cap holds KNEE against the gate capacitance of the series PMOS.
 XCK KNEE VSS cap_cmim w=70u l=70u
 
+* Sense the switch current on a replica
+* DET rises once the replica, at 1/57 of the switch, conducts. The switch then carries
+* about the load current at every corner, because both share VMAX and the gate.
+XMDS DS B VMAX VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XMD DET GATE DS VMAX sg13_hv_pmos w=260u l=0.4u ng=26 as=47.6p ad=44.2p ps=289.5u pd=268.8u
+XMDR DET B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMDK DET RAIL VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Drive the fast NMOS until DET rises
+* DET drives this NOR directly, because every further stage let the gate overshoot
+* by about 0.1 V at ff_cold.
+XMNC1 CF B VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMNC2 CF DET VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMPC1 PF B RAIL RAIL sg13_hv_pmos w=100u l=0.4u ng=10 as=20.4p ad=17p ps=124.1u pd=103.4u
+XMPC2 CF DET PF RAIL sg13_hv_pmos w=100u l=0.4u ng=10 as=20.4p ad=17p ps=124.1u pd=103.4u
+
 * Slow the rest of the edge
-* A small pull-down against the Miller charge keeps OUT rising at about 0.5 V/ns.
-XMNS GATE C VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* A second replica pulls the gate down in proportion to the switch current. Against the
+* Miller charge this sets the OUT slew from device ratios alone, about 0.3 V/ns, and the
+* pull-down grows once the switch leaves saturation near the rail. UP ends its current.
+XMMS MS UP DS VMAX sg13_hv_pmos w=60u l=0.4u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XMMR MD GATE MS VMAX sg13_hv_pmos w=30u l=0.4u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMMD MD MD VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMMO GATE MD VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 
 * Pull the gate fully down once OUT is near the rail
 * Taken from C, so that it never fights the pull-up from the well.
