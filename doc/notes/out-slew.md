@@ -119,6 +119,18 @@ A smaller mirror (25 um output, no other change) gave 263 mV at tt and 284 mV at
 | Static current with a heavy load | A few milliamperes from VMAX1 while switch 1 is on and UP stays low | The mirror supply is cut only by UP |
 | RST_N release or pg rise in band 3 from OUT at 0 V | Power-up forward bias 261 mV at tt (237 mV on main), and on the private deck OUT - VMAX2 of 286 mV and a slew of 0.67 V/ns at ff_cold | The mirror loop gain exceeds one while OUT is far below the rail. The power-up run of main read 287 mV at ff_cold and at ss_cold, so that row must be run at both corners before this change is relied on. |
 
-## Not on main
+## On main
 
-The driver 1 change of attempt 1 is not in this landing. Its power-up run at tt read 261 mV of forward bias on the RST_N release in band 3 against 237 mV, and the same edge in the private deck rose to 286 mV at ff_cold, where the power-up bench already reads 287 mV without it. The power-up bench at ff_cold and ss_cold was not run with the change, so driver 1 stays as described in the interlock timing note, and out_slew stays listed with this note's figures.
+Attempt 1 was merged into main (commit 981db7c) together with the rail monitor change of the pg chatter note. Both benches were then run at every corner on the merged tree with `signoff sim signoff/ortdss.toml BENCH --corner CORNER -j 1` (extracted bank, schematic power stage). The ec3d862 column is the clean-clone CI run of commit ec3d862, before the merge.
+
+| Corner | Slew, band 0 to 3 (V/ns) | Worst OUT - VMAXn on that jump (mV) | Same on ec3d862 (mV) | powerup_forward_bias (mV) | powerup_off_current (mA) |
+|---|---|---|---|---|---|
+| tt | 0.371 | 271 (VMAX2) | 285 (VMAX4) | 250.8 | 0.0015 |
+| ss_cold | 0.302 | 232 (VMAX2) | | 281.0 | 0.00009 |
+| ss_hot | 0.303 | 250 (VMAX3) | | 225.6 | 0.0086 |
+| ff_cold | 0.403 | 298 (VMAX2) | 277 (VMAX3) | 286.8 | 0.052 |
+| ff_hot | 0.424 | 309 (VMAX2) | 314 (VMAX4) | 282.5 | 0.193 |
+
+OUT now rises at 0.30 to 0.42 V/ns at every corner, within the plan's 0.5 V/ns. The power-up bench runs to its end at every corner with its three rows met, the worst forward bias being 286.8 mV at ff_cold. The record at ss_hot settles in 25.3 ns (23.2 ns in the ec3d862 run) with a dip of 149.7 mV.
+
+The passed wells lag OUT by up to 309 mV at ff_hot on the band 0 to 3 jump, over the plan's 0.3 V, as they did before the change (314 mV). The lag peaks on the slow phase, where the output-side devices of the selectors set it, and it is part of the open step_forward_bias row.

@@ -108,8 +108,16 @@ At ff_cold the powerup_off_current row misses on main as well (run 10). As PG fa
 
 At ff_cold and ff_hot the VR3 falling trip on a 10 us ramp reads 1.7504 to 1.7508 V on the extracted bank, under VR4 at +3% (1.751 V). Main reads 1.7502 V at ff_cold. The static trip is 1.760 V.
 
-## Not on main
+## On main
 
-The change of attempt 1 is not in this landing. It was made on a copy of the power stage with the rail-phase turn-off, which main has since taken out again (rail-phase turn-off note), and it redraws the comparator bank, so every whole-circuit bench and the bank's own sign-off would have to run again on main. This landing's clean-clone CI run had already started on main when the change was ready. The rail monitor on main still drives XMSn through the 100 kohm and 0.5 pF RC, and pg_chatter stays listed with this note's cause and fix.
+Attempt 1 was merged into main (commit 0327053) together with the driver 1 change of the OUT slew note, and `make layout` redrew the bank. The whole power-up bench then ran at every corner on the merged tree (`signoff sim signoff/ortdss.toml powerup --corner CORNER -j 1`, extracted bank, schematic power stage). PG, read as a crossing of half VDD while VDD is up, makes exactly one rise and one fall in each of the three runs at all five corners.
 
-The ff_cold off current of the open points above is the rail-phase turn-off's, and main without it reads 0.050 mA there (`signoff sim signoff/ortdss.toml powerup --corner ff_cold` on commit ec3d862). The VR3 falling trip on a 10 us ramp is a separate point, listed as rail_order.
+| Corner | PG rise and fall, run 1 (us) | off_current_ma | forward_bias_mv | nwell_error_mv |
+|---|---|---|---|---|
+| tt | 44.223, 66.429 | 0.0015 | 250.8 | 0.035 |
+| ss_cold | 44.504, 66.153 | 0.00009 | 281.0 | 0.031 |
+| ss_hot | 44.498, 66.150 | 0.0086 | 225.6 | 0.044 |
+| ff_cold | 43.963, 66.692 | 0.052 | 286.8 | 0.031 |
+| ff_hot | 43.958, 66.693 | 0.193 | 282.5 | 0.045 |
+
+The ff_cold off current of the open points above was the rail-phase turn-off's, which main no longer has. The VR3 falling trip on a 10 us ramp is a separate point, listed as rail_order.
