@@ -31,7 +31,7 @@ Every pin (a source or drain finger, a gate contact, a tap, a resistor end or a 
 |---|---|---|
 | DRC errors (kit deck, density and antenna rules not run) | 0 | `signoff run signoff/comparator_bank.toml --only drc,lvs` |
 | LVS | match | same run |
-| Cell size | 570.7 um by 142.1 um (80242 um2) | `make layout` and the same run |
+| Cell size | 519.5 um by 138.8 um (71277 um2), 570.7 um by 142.1 um before the rail monitor lost its hysteresis RCs (pg chatter note) | `make layout` and `signoff run signoff/comparator_bank.toml` on commit 981db7c |
 | Extracted wiring capacitance, all nets | 2.65 pF | `signoff run signoff/comparator_bank.toml --only pex` |
 
 The wiring figure is the sum over every net, most of it on VSS (1.4 pF). The comparator output nets (T1 to T3) carry about 5 fF, and each comparator's LEFT, RIGHT, GATEL and GATER nodes 43 to 54 fF beside their 1 pF capacitors.

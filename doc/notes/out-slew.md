@@ -134,3 +134,5 @@ Attempt 1 was merged into main (commit 981db7c) together with the rail monitor c
 OUT now rises at 0.30 to 0.42 V/ns at every corner, within the plan's 0.5 V/ns. The power-up bench runs to its end at every corner with its three rows met, the worst forward bias being 286.8 mV at ff_cold. The record at ss_hot settles in 25.3 ns (23.2 ns in the ec3d862 run) with a dip of 149.7 mV.
 
 The passed wells lag OUT by up to 309 mV at ff_hot on the band 0 to 3 jump, over the plan's 0.3 V, as they did before the change (314 mV). The lag peaks on the slow phase, where the output-side devices of the selectors set it. The step bench prints it beside the row's values (jump_out_minus_vmax2_mv and its neighbours), not as one of them, so the pending reason of step_forward_bias names it.
+
+One row moved at a corner where it was met. On the three-level down-jump from band 3, step_reverse_current at ss_hot reads 18.9 mA through switch 2, against 0.024 mA in the ec3d862 run. This is the middle-level collapse that the row already misses at ss_cold (82.5 mA through switch 3, 79.1 mA before), now also reached at ss_hot. It stays with that pending row.
