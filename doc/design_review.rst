@@ -267,7 +267,10 @@ Findings 11 to 14 above are closed by the same rebuild, as their rows now say.
        2000 um replica on an rppd with no NMOS diode, so OUT - VMAXn on the band 0 to 3 jump fell
        from about 460 to 256 mV at tt. Its leakage with OUT 0.3 V below the rail is at most
        15.0 uA (selector 4, ff_hot) by a DC run of each selector alone, within the plan's 20 uA
-       (selector window and leakage note).
+       (selector window and leakage note). Driver 1 ends its fast phase on a switch replica and
+       then pulls the gate in proportion to the switch current, so OUT rises at 0.30 to 0.42 V/ns
+       at every corner. The passed wells still lag OUT by up to 309 mV at ff_hot on that jump
+       (OUT slew note), listed with ``step_forward_bias``.
    * - 20
      - VR3 at 1.94 V and VR4 at 1.751 V at ss_hot. In band 1 OUT is 1.874 V, inside switch 4's
        window, so Mc4 and Md4 carry 13 mA from OUT into VR4 for the whole dwell (20 mA at tt).
