@@ -76,8 +76,9 @@ test or run that covers it. A row whose covering run is not yet in CI says so.
      - major
      - The input range is 0.55 to 1.05 V with the pair saturated at 1.08 V and -40 C.
      - Comparator common-mode bench (``benches/comparator_cm.sp``), rows
-       ``comparator_pair_margin_070`` and ``comparator_pair_margin_090`` at every corner. The
-       crossings outside CI are not yet run.
+       ``comparator_pair_margin_070`` and ``comparator_pair_margin_090`` at every corner. At the
+       crossings outside CI (``make crossings``), ff at 85 C and 1.08 V misses both margins (-51.0
+       and -46.0 mV), listed as corner_crossings.
    * - 9
      - Ammeters at the rail sources count the 10 uF capacitors recovering after the band holds
        (82 nJ against about 290 nJ), so efficiency reads 75 to 80%.
