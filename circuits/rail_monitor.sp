@@ -44,21 +44,22 @@ XMF2 HIGH2 NBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMG2 LOW2 HIGH2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMH2 LOW2 HIGH2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* VR3 divider, sized as VR1
-XRT3 VR3 SENSE3 VSS rppd w=0.5u l=48.75u b=11
-XCF3 VR3 SENSE3 cap_cmim w=7.3u l=7.3u $ 80 fF, compensates the divider as XCF1
+* VR3 divider, sized as VR1 except the top resistor and its capacitor
+XRT3 VR3 SENSE3 VSS rppd w=0.5u l=48.79u b=11 $ 0.04 um a segment longer, puts the trips back after the wider tail of XMT3
+XCF3 VR3 SENSE3 cap_cmim w=8.5u l=8.5u $ 108 fF, compensates the extracted SENSE3 at ff, where the VR3 falling trip is tightest
 XRB3 SENSE3 HYST3 VSS rppd w=0.5u l=46.46u b=7
 XRH3 HYST3 VSS VSS rppd w=0.5u l=13.95u b=0
 XMS3 HYST3 LOW3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* VR3 comparator, sized as VR1
-XMT3 TAILM3 NBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* VR3 comparator, sized as VR1 except the tail and the sink
+* Its falling trip has the least room of the four, 0.5% above VR4 at +3%, so it gets 1.5 times the current.
+XMT3 TAILM3 NBIAS VSS VSS sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3 uA, for a shorter falling delay
 XMA3 DIODE3 REF TAILM3 VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB3 AMP3 SENSE3 TAILM3 VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC3 DIODE3 DIODE3 VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD3 AMP3 DIODE3 VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XME3 HIGH3 AMP3 VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMF3 HIGH3 NBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMF3 HIGH3 NBIAS VSS VSS sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 uA, matches XME3 at the balance of the wider tail
 XMG3 LOW3 HIGH3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMH3 LOW3 HIGH3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
