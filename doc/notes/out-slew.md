@@ -121,7 +121,7 @@ A smaller mirror (25 um output, no other change) gave 263 mV at tt and 284 mV at
 
 ## On main
 
-Attempt 1 was merged into main (commit 981db7c) together with the rail monitor change of the pg chatter note. Both benches were then run at every corner on the merged tree with `signoff sim signoff/ortdss.toml BENCH --corner CORNER -j 1` (extracted bank, schematic power stage). The ec3d862 column is the clean-clone CI run of commit ec3d862, before the merge.
+Attempt 1 was merged into main (commit 981db7c) together with the rail monitor change of the pg chatter note. Both benches were then run at every corner on commit 981db7c with `signoff sim signoff/ortdss.toml BENCH --corner CORNER -j 1` (extracted bank, schematic power stage). The ec3d862 column is the clean-clone CI run of commit ec3d862, before the merge.
 
 | Corner | Slew, band 0 to 3 (V/ns) | Worst OUT - VMAXn on that jump (mV) | Same on ec3d862 (mV) | powerup_forward_bias (mV) | powerup_off_current (mA) |
 |---|---|---|---|---|---|

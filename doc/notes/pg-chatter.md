@@ -110,7 +110,7 @@ At ff_cold and ff_hot the VR3 falling trip on a 10 us ramp reads 1.7504 to 1.750
 
 ## On main
 
-Attempt 1 was merged into main (commit 0327053) together with the driver 1 change of the OUT slew note, and `make layout` redrew the bank. The whole power-up bench then ran at every corner on the merged tree (`signoff sim signoff/ortdss.toml powerup --corner CORNER -j 1`, extracted bank, schematic power stage). PG, read as a crossing of half VDD while VDD is up, makes exactly one rise and one fall in each of the three runs at all five corners.
+Attempt 1 was merged into main (commit 0327053) together with the driver 1 change of the OUT slew note, and `make layout` redrew the bank. The whole power-up bench then ran at every corner on commit 981db7c (`signoff sim signoff/ortdss.toml powerup --corner CORNER -j 1`, extracted bank, schematic power stage). PG, read as a crossing of half VDD while VDD is up, makes exactly one rise and one fall in each of the three runs at all five corners.
 
 | Corner | PG rise and fall, run 1 (us) | off_current_ma | forward_bias_mv | nwell_error_mv |
 |---|---|---|---|---|
