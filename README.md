@@ -44,15 +44,15 @@ Every row not met is listed with its reason in `signoff/pending`, which CI print
 | function_typical | 0 missed or extra steps on the 2 us record at tt | 0 (16 required, 3 optional) | | extracted bank | met |
 | function | 0 at every corner | 0 | 0 at every corner | extracted bank | met |
 | drop | at most 100 mV, worst rail | 53.8 mV | 68.5 mV (ss_hot) | extracted bank | met |
-| settling | at most 30 ns | 19.2 ns | 23.2 ns (ss_hot) | extracted bank | met |
+| settling | at most 30 ns | 20.0 ns | 25.3 ns (ss_hot) | extracted bank | met |
 | bbm_dip | at most 300 mV | 113 mV | 150 mV (ss_hot) | extracted bank | met |
 | efficiency | at least 88% at tt | 95.6% | | extracted bank | met |
-| threshold_error_070 | within 15 mV, 3 sigma of 30 samples at tt | -6.75 mV | | extracted bank | met |
-| threshold_error_080 | within 15 mV, 3 sigma of 30 samples at tt | -7.05 mV | | extracted bank | met |
-| threshold_error_090 | within 15 mV, 3 sigma of 30 samples at tt | -7.52 mV | | extracted bank | met |
-| quiescent | at most 0.5 mW at tt | 0.161 mW | | extracted bank | met |
-| powerup_off_current | at most 1 mA | 0.0012 mA | 0.062 mA (ff_hot) | extracted bank | met |
-| powerup_nwell | at most 50 mV | 0.036 mV | 0.050 mV (ff_hot) | extracted bank | met |
+| threshold_error_070 | within 15 mV, 3 sigma of 30 samples at tt | -6.95 mV | | extracted bank | met |
+| threshold_error_080 | within 15 mV, 3 sigma of 30 samples at tt | -7.45 mV | | extracted bank | met |
+| threshold_error_090 | within 15 mV, 3 sigma of 30 samples at tt | -5.65 mV | | extracted bank | met |
+| quiescent | at most 0.5 mW at tt | 0.164 mW | | extracted bank | met |
+| powerup_off_current | at most 1 mA | 0.0015 mA | 0.193 mA (ff_hot) | extracted bank | met |
+| powerup_nwell | at most 50 mV | 0.035 mV | 0.045 mV (ff_hot) | extracted bank | met |
 | model_agreement | within 2 points | | | | open: model not built |
 | model_efficiency_20us | at least 93% (stretch) | | | | open: model not built |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | | | | open: not built |
@@ -62,14 +62,14 @@ The project adds its own rows for the limits that the design review set, judged 
 
 | Row | Limit | At tt | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| step_forward_bias | at most 300 mV | 868 mV | 930 mV (ff_cold) | schematic | open |
-| step_reverse_current | at most 1 mA | 0.066 mA | 79.1 mA (ss_cold), 1.45 mA (ff_hot), met at ss_hot and ff_cold | schematic | open |
+| step_forward_bias | at most 300 mV | 866 mV | 930 mV (ff_cold) | schematic | open |
+| step_reverse_current | at most 1 mA | 0.066 mA | 82.5 mA (ss_cold), 18.9 mA (ss_hot), 1.02 mA (ff_hot), met at ff_cold | schematic | open |
 | step_handover_gap | at most 1.5 ns | 2.46 ns | 3.25 ns (ss_hot) | schematic | open |
-| step_dead_time | 0.2 to 0.8 ns | 0.39 to 1.02 ns | 0.16 to 1.80 ns (ff_cold to ss_hot), met at ff_hot | schematic | open |
-| step_offwell_forward_bias | at most 300 mV | 0.036 mV | 0.049 mV (ff_hot) | schematic | met |
+| step_dead_time | 0.2 to 0.8 ns | 0.41 to 1.03 ns | 0.17 to 1.81 ns (ff_cold to ss_hot), met at ff_hot | schematic | open |
+| step_offwell_forward_bias | at most 300 mV | 0.029 mV | 0.040 mV (ff_hot) | schematic | met |
 | step_mixed_reverse_current | at most 1 mA | -0.034 mA | -0.023 mA (ss_cold) | schematic | met |
-| record_forward_bias | at most 300 mV | 884 mV | 928 mV (ff_cold) | extracted bank | open |
-| powerup_forward_bias | at most 300 mV | 226 mV | 287 mV (ss_cold) | extracted bank | met |
+| record_forward_bias | at most 300 mV | 884 mV | 927 mV (ff_cold) | extracted bank | open |
+| powerup_forward_bias | at most 300 mV | 251 mV | 287 mV (ff_cold) | extracted bank | met |
 | comparator_pair_margin_070, _090 | at least 0 mV | 179 mV, 181 mV | 21.7 mV, 26.4 mV (ss_hot) | schematic comparator | met |
 | comparator_delay_rise, _fall | at most 10 ns at ss_cold | | 0.68 ns, 5.59 ns | schematic comparator | met |
 
@@ -91,10 +91,10 @@ The drawn bank has its own configuration, `signoff/comparator_bank.toml`, judged
 |---|---|---|---|
 | DRC (kit deck, density and antenna rules not run) | 0 errors | 0 | |
 | LVS | match | match | |
-| threshold_error_070 | within 15 mV, 3 sigma of 30 samples | -7.68 mV | ff_hot (tt, ss_cold, ff_hot run) |
-| threshold_error_080 | within 15 mV, 3 sigma of 30 samples | -7.97 mV | ff_hot |
-| threshold_error_090 | within 15 mV, 3 sigma of 30 samples | -8.54 mV | ff_hot |
-| cell area | | 80242 um2 (570.7 by 142.1 um) | |
+| threshold_error_070 | within 15 mV, 3 sigma of 30 samples | -7.82 mV | ff_hot (tt, ss_cold, ff_hot run) |
+| threshold_error_080 | within 15 mV, 3 sigma of 30 samples | -8.45 mV | ff_hot |
+| threshold_error_090 | within 15 mV, 3 sigma of 30 samples | -6.47 mV | ff_hot |
+| cell area | | 71277 um2 (519.5 by 138.8 um) | |
 
 This configuration ends SIGNOFF PASS. The drawing, the comparators' slower loops once extracted,
 and the per-corner threshold figures are in the bank layout note (`doc/notes/bank-layout.md`).
@@ -150,24 +150,24 @@ CI (`.ci/run`) installs the Python packages, builds everything from source with 
 
 ## CPU time
 
-User CPU of one ngspice run with one thread, read from the process table during this landing's
+User CPU of one ngspice run with one thread, read from the process table every 20 s during this landing's
 clean-clone CI run on 8 cores, where the runs shared the machine with each other.
 
 | Bench | What it runs | CPU at tt | Slowest corner |
 |---|---|---|---|
-| record | whole circuit, 3 us power-on, band holds, lead-in and the 2 us record | 863 s | 2635 s (ss_cold) |
-| drop | whole circuit, 3 us power-on, each band held 250 ns | 223 s | 622 s (ss_cold) |
-| quiescent | whole circuit, 3 us power-on, each band held 200 ns | 201 s | |
-| powerup | whole circuit, three runs of 110 us and the reset case | 1897 s | 1969 s (ss_cold) |
-| threshold | extracted comparator bank, slow ramps through the thresholds | about 21 s a sample, 30 samples | |
-| step | power stage, three supply ramps, steps, jumps, staircase, ramps and mixed-tolerance holds | 499 s | 1046 s (ss_cold) |
+| record | whole circuit, 3 us power-on, band holds, lead-in and the 2 us record | 856 s | 2552 s (ss_cold) |
+| drop | whole circuit, 3 us power-on, each band held 250 ns | 216 s | 636 s (ss_cold) |
+| quiescent | whole circuit, 3 us power-on, each band held 200 ns | 175 s | |
+| powerup | whole circuit, three runs of 110 us and the reset case | 1657 s | 1563 to 1633 s at the other corners |
+| threshold | extracted comparator bank, slow ramps through the thresholds | about 16 s a sample, 30 samples | |
+| step | power stage, three supply ramps, steps, jumps, staircase, ramps and mixed-tolerance holds | 487 s | 1074 s (ss_cold) |
 | comparator_cm | one comparator, common-mode sweep and delay ramps | a few seconds | |
 
 The planted power-path fault runs the step bench again at every corner. The comparator_bank
 configuration runs DRC, LVS and 90 threshold samples of the extracted bank (tt, ss_cold, ff_hot).
 
-A whole `.ci/run` on a clean clone of this landing, with an empty HOME, took 71 minutes of wall
-time on 8 cores. The runs of `signoff/ortdss.toml` add up to about 400 CPU-minutes, four times the plan's 100, most
+A whole `.ci/run` on a clean clone of this landing, with an empty HOME, took 65 minutes of wall
+time on 8 cores. The runs of `signoff/ortdss.toml` add up to about 360 CPU-minutes (320 for the rows, 40 for the planted fault), more than three times the plan's 100, most
 of it in the five power-up runs and the five records. On a 2-core machine CI would take more than
 three hours.
 
