@@ -52,7 +52,7 @@ XRH3 HYST3 VSS VSS rppd w=0.5u l=13.95u b=0
 XMS3 HYST3 LOW3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VR3 comparator, sized as VR1 except the tail and the sink
-* Its falling trip has the least room of the four, 0.5% above VR4 at +3%, so it gets 1.5 times the current.
+* Its falling trip has the least room of the four, 0.45% above VR4 at +3%, so it gets 1.5 times the current.
 XMT3 TAILM3 NBIAS VSS VSS sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3 uA, for a shorter falling delay
 XMA3 DIODE3 REF TAILM3 VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB3 AMP3 SENSE3 TAILM3 VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

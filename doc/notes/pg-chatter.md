@@ -106,7 +106,7 @@ Runs 13 and 14 print the same values. The figures of main at 568139b, which stil
 
 At ff_cold the powerup_off_current row misses on main as well (run 10). As PG falls, switch 3 turns off while it carries the load, its well sags by about 70 mV as its gate rises, and the gate comes within 50 mV of the well while the switch still carries about 6 mA of its own turn-off edge. The power stage and the off rule of scripts/powerup_measure.py are outside this work.
 
-At ff_cold and ff_hot the VR3 falling trip on a 10 us ramp reads 1.7504 to 1.7508 V on the extracted bank, under VR4 at +3% (1.751 V). Main reads 1.7502 V at ff_cold. The static trip is 1.760 V.
+At ff_cold and ff_hot the VR3 falling trip on a 10 us ramp reads 1.7504 to 1.7508 V on the extracted bank, under VR4 at +3% (1.751 V). Main reads 1.7502 V at ff_cold. The static trip is 1.760 V. The rail order note has since changed the VR3 channel, which now trips at 1.7540 V at worst on that ramp.
 
 ## On main
 
@@ -120,4 +120,4 @@ Attempt 1 was merged into main (commit 0327053) together with the driver 1 chang
 | ff_cold | 43.963, 66.692 | 0.052 | 286.8 | 0.031 |
 | ff_hot | 43.958, 66.693 | 0.193 | 282.5 | 0.045 |
 
-The ff_cold off current of the open points above was the rail-phase turn-off's, which main no longer has. The VR3 falling trip on a 10 us ramp is a separate point, listed as rail_order.
+The ff_cold off current of the open points above was the rail-phase turn-off's, which main no longer has. The VR3 falling trip on a 10 us ramp is a separate point, taken up in the rail order note.

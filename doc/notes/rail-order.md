@@ -104,7 +104,7 @@ From the power-up ramps deck, schematic. The dividers are unchanged.
 
 ## Power-up bench
 
-`signoff sim signoff/ortdss.toml powerup --corner CORNER -j 1` on commit aa89cb9 (schematic power stage, extracted bank). ff_cold and ss_cold judge the change. The tt run and the step run below were made for the record of this branch.
+`signoff sim signoff/ortdss.toml powerup --corner CORNER -j 1` on commit aa89cb9 (schematic power stage, extracted bank). ff_cold and ss_cold judge the change. The tt run and the step run below were made for the record of this change.
 
 | Corner | off_current_ma | forward_bias_mv | nwell_error_mv | PG, runs 1 to 3 |
 |---|---|---|---|---|
