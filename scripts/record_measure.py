@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import record_schedule as schedule  # noqa: E402
+import start_check  # noqa: E402
 
 NS = 1e-9
 COLUMNS = ("time", "env", "out", "p_load", "p_in",
@@ -432,6 +433,12 @@ def main():
         print("record_measure: error: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     path = Path(folder) / "record.dat"
+    try:
+        band = start_check.check_folder(folder)
+    except start_check.StartError as error:
+        print(f"record_measure: start: {error}", file=sys.stderr)
+        return 1
+    print(f"record_measure: start in band {band}, decoder and shifter latches at clean levels", file=sys.stderr)
     try:
         columns = read_record(path)
         figures = measure(columns, log=lambda text: print(f"record_measure: {text}", file=sys.stderr))

@@ -155,3 +155,37 @@ def powerup_record(end_us=330.0, extra_us=()):
 def write_powerup(path, columns, names):
     data = np.column_stack([columns[name] for name in names])
     np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
+
+
+# Bench start state
+
+START_WELLS = {1: 3.2, 2: 2.4, 3: 2.0, 4: 1.7}
+ENV_OF_BAND = {0: 0.60, 1: 0.75, 2: 0.85, 3: 0.97}
+
+
+def start_state(band, whole=True, vdd=1.2):
+    """Start values of a clean start in a band, as a deck prints them."""
+    selected = 4 - band
+    values = {"vdd": vdd}
+    for n, well in START_WELLS.items():
+        values[f"vmax{n}"] = well
+        bit = int(n == selected)
+        values[f"sel{n}"] = vdd * bit
+        values[f"selh{n}"] = well * bit
+        values[f"selb{n}"] = well * (1 - bit)
+    for n in (2, 3, 4):
+        bit = int(band >= 5 - n)
+        values[f"above{n}"] = vdd * bit
+        values[f"aboveh{n}"] = START_WELLS[n] * bit
+        values[f"aboveb{n}"] = START_WELLS[n] * (1 - bit)
+    if whole:
+        values["env"] = ENV_OF_BAND[band]
+        values["pg"] = vdd
+    return values
+
+
+def start_log(values):
+    lines = ["Circuit: ortdss record bench", "No. of Data Rows : 1000"]
+    lines += [f"start_{name}_v = {value:.6g}" for name, value in values.items()]
+    lines.append("drop_mv = 53.2")
+    return "\n".join(lines) + "\n"

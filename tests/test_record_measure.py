@@ -7,7 +7,8 @@ import pytest
 
 import record_measure as rm
 import record_schedule as schedule
-from synthetic import LEVELS, Output, crossing, hold_points, overshoot, record, staircase, write
+from synthetic import (LEVELS, Output, crossing, hold_points, overshoot, record, staircase, start_log, start_state,
+                       write)
 from post_script import run_post
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -383,8 +384,13 @@ def run(folder):
     return run_post("scripts/record_measure.py", folder)
 
 
+def write_start(folder, band=0):
+    (folder / "run.log").write_text(start_log(start_state(band)))
+
+
 def test_command_prints_every_figure(tmp_path):
     write(tmp_path / "record.dat", record(base_env(), base_output()))
+    write_start(tmp_path)
     result = run(tmp_path)
     print(result.stderr)
     assert result.returncode == 0
@@ -395,7 +401,26 @@ def test_command_prints_every_figure(tmp_path):
 
 
 def test_command_fails_without_record(tmp_path):
+    write_start(tmp_path)
     result = run(tmp_path)
     assert result.returncode != 0
     assert "not found" in result.stderr
     assert run(None).returncode != 0
+
+
+def test_command_fails_on_a_bad_start(tmp_path):
+    write(tmp_path / "record.dat", record(base_env(), base_output()))
+    values = start_state(0)
+    values["sel4"] = 0.0
+    (tmp_path / "run.log").write_text(start_log(values))
+    result = run(tmp_path)
+    assert result.returncode == 1
+    assert "not one-hot" in result.stderr
+    assert result.stdout == ""
+
+
+def test_command_fails_without_start(tmp_path):
+    write(tmp_path / "record.dat", record(base_env(), base_output()))
+    result = run(tmp_path)
+    assert result.returncode == 1
+    assert "run.log is missing" in result.stderr
