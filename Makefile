@@ -3,12 +3,21 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup decoder envelope layout layout-png test record crossings signoff clean
+.PHONY: all setup packages tools decoder envelope layout layout-png test record crossings signoff clean
 
 all: decoder envelope layout
 
-setup:
-	$(PYTHON) -m pip install -q -r requirements.txt
+# Python packages and the tools on PATH
+setup: packages tools
+
+packages:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+tools:
+	@for tool in ngspice yosys klayout signoff; do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "setup: $$tool is not on PATH (see the README, Quick start)" >&2; exit 1; }; \
+	done
+	@test -d "$(KLAYOUT_PATH)" || { echo "setup: no KLayout technology at $(KLAYOUT_PATH); set PDK_ROOT" >&2; exit 1; }
 
 # decoder synthesis to sg13g2_stdcell
 decoder: $(BUILD)/decoder/decoder.sp
@@ -37,10 +46,11 @@ $(BUILD)/layout/comparator_bank.gds: layout/comparator_bank.py $(BANK_SOURCES)
 layout-png: $(BUILD)/layout/comparator_bank.gds layout/render.py
 	BANK_ROOT=$(CURDIR) BANK_GDS=$< BANK_PNG=doc/comparator_bank.png KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/render.py
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
-record: all
+record: setup
+	$(MAKE) all
 	signoff sim signoff/ortdss.toml record --corner tt
 
 # each block's shortest bench at the corner crossings, outside CI
