@@ -44,7 +44,9 @@ Xload4 y4 pg vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-tran 0.5n 1360n
+* Step at most 2 ns on the ramps, 0.5 mV of ENV. The trip edges take their own short steps,
+* and every sample's midpoint moved by less than 0.02 mV from a 0.5 ns cap.
+tran 2n 1360n
 
 * find the trip points at half supply
 meas tran up070 find v(env) when v(t1)=0.6 rise=1
