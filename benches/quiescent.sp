@@ -3,22 +3,43 @@ ortdss quiescent bench
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/supplies.inc
 
-* envelope held in each band for 200 ns
-Venv ENV_SRC 0 PWL(0 0.60 200n 0.60 202n 0.75 400n 0.75 402n 0.85 600n 0.85 602n 0.97 800n 0.97)
+* envelope held in each band for 70 ns
+* The stage powers up into band 1. After a step the control power is within 0.2% of its
+* 200 ns value once 20 ns have passed.
+Venv ENV_SRC 0 PWL(0 0.60 70n 0.60 72n 0.75 140n 0.75 142n 0.85 210n 0.85 212n 0.97 280n 0.97)
 
 .control
 set num_threads=1
-save v(vdd) i(vamdd) v(vref) i(vamref) v(ibias)
+save i(vamdd) v(vref) i(vamref) v(ibias)
++ v(vdd) v(env) v(xdut.pg) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4)
++ v(xdut.above2) v(xdut.above3) v(xdut.above4)
++ v(xdut.vmax1) v(xdut.vmax2) v(xdut.vmax3) v(xdut.vmax4)
++ v(xdut.selh1) v(xdut.selh2) v(xdut.selh3) v(xdut.selh4)
++ v(xdut.selb1) v(xdut.selb2) v(xdut.selb3) v(xdut.selb4)
++ v(xdut.aboveh2) v(xdut.aboveh3) v(xdut.aboveh4)
++ v(xdut.aboveb2) v(xdut.aboveb3) v(xdut.aboveb4)
+
 * power-on operating point
-optran 1 0 0 1n 3u 1u
-tran 0.5n 800n
+optran 0 0 0 5n 3u 1u
+tran 0.5n 280n 0 2n
+
+* print the start state
+foreach node vdd env
+  let start_value = v($node)[0]
+  echo start_{$node}_v = $&start_value
+end
+foreach node pg sel1 sel2 sel3 sel4 above2 above3 above4 vmax1 vmax2 vmax3 vmax4
++ selh1 selh2 selh3 selh4 selb1 selb2 selb3 selb4 aboveh2 aboveh3 aboveh4 aboveb2 aboveb3 aboveb4
+  let start_value = v(xdut.$node)[0]
+  echo start_{$node}_v = $&start_value
+end
 
 * control power: VDD, VREF and IBIAS, late in each hold
 let control = v(vdd)*i(vamdd) + v(vref)*i(vamref) + v(ibias)*10u
-meas tran p0 avg control from=150n to=195n
-meas tran p1 avg control from=350n to=395n
-meas tran p2 avg control from=550n to=595n
-meas tran p3 avg control from=750n to=795n
+meas tran p0 avg control from=20n to=65n
+meas tran p1 avg control from=95n to=135n
+meas tran p2 avg control from=165n to=205n
+meas tran p3 avg control from=235n to=275n
 let mw0 = p0*1000
 let mw1 = p1*1000
 let mw2 = p2*1000
