@@ -2,6 +2,9 @@
 
 .include $ROOT/circuits/power_stage.sp
 
+* Keep diagonal pivots at -40 C on the leakage-held nodes (VMAX2 to VMAX4, shifter, driver and selector logic)
+.options pivtol=1e-20
+
 * Rails behind the converter output impedance
 VSRC1 VR1_SRC 0 {vrail1}
 RSRC1 VR1_SRC VR1 20m
@@ -75,9 +78,9 @@ XPOWER SELH1 SELH2 SELH3 SELH4 SELB1 SELB2 SELB3 SELB4 SELC1 SELC2 SELC3 SELC4
 .save v(xpower.out1) v(xpower.out2) v(xpower.out3) v(xpower.out4)
 .save @n.xpower.xsw1.xm1.nsg13_hv_pmos[ids] @n.xpower.xsw2.xm1.nsg13_hv_pmos[ids]
 .save @n.xpower.xsw3.xm1.nsg13_hv_pmos[ids] @n.xpower.xsw4.xm1.nsg13_hv_pmos[ids]
-.save i(vam1) i(vam2) i(vam3) i(vam4)
-.save @n.xpower.xbs3.xmc.nsg13_hv_pmos[ids] @n.xpower.xbs3.xmd.nsg13_hv_pmos[ids]
-.save @n.xpower.xbs4.xmc.nsg13_hv_pmos[ids] @n.xpower.xbs4.xmd.nsg13_hv_pmos[ids]
+.save v(vdd) v(sel1) v(sel2) v(sel3) v(sel4) v(above2) v(above3) v(above4)
+.save v(selh1) v(selh2) v(selh3) v(selh4) v(selb1) v(selb2) v(selb3) v(selb4)
+.save v(aboveh2) v(aboveh3) v(aboveh4) v(aboveb2) v(aboveb3) v(aboveb4)
 
 .control
 set num_threads=1
@@ -85,7 +88,40 @@ set num_threads=1
 * from scratch with the ties of an off switch in their window. The ramp runs 2 us, ten time
 * constants of the rail capacitors, so that each run starts on settled rails.
 optran 0 0 0 1n 2u 20n
+
+* Cap the step at 0.1 ns only around the code edges
+* Each window opens 1 ns before an edge and closes 15 ns after it, or 40 ns after the jumps
+* whose wells and slew are read over 40 ns. Between windows nostepsizelimit lifts the cap to a
+* fiftieth of the run, so the truncation error alone sets the step. ngspice reads the cap
+* again at each resume.
+foreach edge 100 200 300 400 500 800 850 900 950 1000 1050 1150 1250 1350 1550
+  let opening = ($edge - 1) * 1e-9
+  let closing = ($edge + 15) * 1e-9
+  stop when time = $&opening
+  stop when time = $&closing
+end
+foreach edge 600 700 1450 1650
+  let opening = ($edge - 1) * 1e-9
+  let closing = ($edge + 40) * 1e-9
+  stop when time = $&opening
+  stop when time = $&closing
+end
+set nostepsizelimit
 tran 0.1n 1750n
+let window = 0
+while window lt 19
+  unset nostepsizelimit
+  resume
+  set nostepsizelimit
+  resume
+  let window = window + 1
+end
+
+* Print the start state
+foreach name vdd sel1 sel2 sel3 sel4 above2 above3 above4 vmax1 vmax2 vmax3 vmax4 selh1 selh2 selh3 selh4 selb1 selb2 selb3 selb4 aboveh2 aboveh3 aboveh4 aboveb2 aboveb3 aboveb4
+  let start = v($name)[0]
+  echo "start_{$name}_v = $&start"
+end
 
 * Sign the switch currents, positive from the rail into OUT
 * PSP reports ids in its own source-to-drain sense, which follows the higher terminal,
@@ -262,44 +298,6 @@ echo "forward_bias_mv = $&fb1"
 echo "forward_bias_mv = $&fb2"
 echo "forward_bias_mv = $&fb3"
 echo "forward_bias_mv = $&fb4"
-* Hold bands 1 and 2 with neighbouring rails at opposite tolerances
-* The codes start in band 1 and hold band 2 from 100 ns, so short runs of the same deck serve.
-echo "band 1 held with VR3 at -3% and VR4 at +3%"
-* Each hold takes its operating point from the same supply ramp. The rail voltages at the
-* start of each window are printed.
-alter VSRC3 = 1.94
-alter VSRC4 = 1.751
-tran 0.1n 95n
-let ic4 = @n.xpower.xbs4.xmc.nsg13_hv_pmos[ids] * 1000
-let id4 = @n.xpower.xbs4.xmd.nsg13_hv_pmos[ids] * 1000
-let back4 = -i(vam4) * 1000
-meas tran ic4avg avg ic4 from=60n to=95n
-meas tran id4avg avg id4 from=60n to=95n
-meas tran back4max max back4 from=60n to=95n
-meas tran hold3 find v(VR3) at=60n
-meas tran hold4 find v(VR4) at=60n
-echo "mixed_hold1_vr3_v = $&hold3"
-echo "mixed_hold1_vr4_v = $&hold4"
-echo "mixed_tie_mc4_ma = $&ic4avg"
-echo "mixed_tie_md4_ma = $&id4avg"
-echo "mixed_reverse_current_ma = $&back4max"
-echo "band 2 held with VR2 at -3% and VR3 at +3%"
-alter VSRC2 = 2.328
-alter VSRC3 = 2.06
-tran 0.1n 195n
-let ic3 = @n.xpower.xbs3.xmc.nsg13_hv_pmos[ids] * 1000
-let id3 = @n.xpower.xbs3.xmd.nsg13_hv_pmos[ids] * 1000
-let back3 = -i(vam3) * 1000
-meas tran ic3avg avg ic3 from=160n to=195n
-meas tran id3avg avg id3 from=160n to=195n
-meas tran back3max max back3 from=160n to=195n
-meas tran hold2 find v(VR2) at=160n
-meas tran hold3b find v(VR3) at=160n
-echo "mixed_hold2_vr2_v = $&hold2"
-echo "mixed_hold2_vr3_v = $&hold3b"
-echo "mixed_tie_mc3_ma = $&ic3avg"
-echo "mixed_tie_md3_ma = $&id3avg"
-echo "mixed_reverse_current_ma = $&back3max"
 .endc
 
 .end

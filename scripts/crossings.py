@@ -17,6 +17,7 @@ BLOCKS = (
     ("comparator", "comparator_cm"),
     ("comparator bank with ladder and rail monitor", "threshold"),
     ("power stage", "step"),
+    ("power stage at mixed rail tolerances", "mixed"),
     ("whole circuit", "drop"),
 )
 

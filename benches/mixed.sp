@@ -1,0 +1,143 @@
+* ortdss power stage mixed rail tolerance testbench
+
+.include $ROOT/circuits/power_stage.sp
+
+* Keep diagonal pivots at -40 C on the leakage-held nodes (VMAX2 to VMAX4, shifter, driver and selector logic)
+.options pivtol=1e-20
+
+* Rails behind the converter output impedance
+VSRC1 VR1_SRC 0 {vrail1}
+RSRC1 VR1_SRC VR1 20m
+CR1 VR1 VR1_ESR 10u
+RESR1 VR1_ESR 0 10m
+VSRC2 VR2_SRC 0 {vrail2}
+RSRC2 VR2_SRC VR2 20m
+CR2 VR2 VR2_ESR 10u
+RESR2 VR2_ESR 0 10m
+VSRC3 VR3_SRC 0 {vrail3}
+RSRC3 VR3_SRC VR3 20m
+CR3 VR3 VR3_ESR 10u
+RESR3 VR3_ESR 0 10m
+VSRC4 VR4_SRC 0 {vrail4}
+RSRC4 VR4_SRC VR4 20m
+CR4 VR4 VR4_ESR 10u
+RESR4 VR4_ESR 0 10m
+
+* Rail-pin ammeters
+VAM1 VR1 VR1P 0
+VAM2 VR2 VR2P 0
+VAM3 VR3 VR3P 0
+VAM4 VR4 VR4P 0
+
+* Control supply
+VDD VDD 0 {vdd}
+
+* PA drain load
+RLOAD OUT 0 25
+CLOAD OUT 0 500p
+
+* Decoder codes
+* Band 1 from the start, band 2 from 100 ns
+VSEL1 SEL1_SRC 0 0
+VSEL2 SEL2_SRC 0 pwl(0n 0 100n 0 100.05n {vdd})
+VSEL3 SEL3_SRC 0 pwl(0n {vdd} 100n {vdd} 100.05n 0)
+VSEL4 SEL4_SRC 0 0
+VABOVE2 ABOVE2_SRC 0 0
+VABOVE3 ABOVE3_SRC 0 pwl(0n 0 100n 0 100.05n {vdd})
+VABOVE4 ABOVE4_SRC 0 {vdd}
+
+* Give the codes standard-cell edges
+XBSEL1 SEL1 SEL1_SRC VDD 0 sg13g2_buf_2
+XBSEL2 SEL2 SEL2_SRC VDD 0 sg13g2_buf_2
+XBSEL3 SEL3 SEL3_SRC VDD 0 sg13g2_buf_2
+XBSEL4 SEL4 SEL4_SRC VDD 0 sg13g2_buf_2
+XBABOVE2 ABOVE2 ABOVE2_SRC VDD 0 sg13g2_buf_2
+XBABOVE3 ABOVE3 ABOVE3_SRC VDD 0 sg13g2_buf_2
+XBABOVE4 ABOVE4 ABOVE4_SRC VDD 0 sg13g2_buf_2
+
+* Shift the codes into the well domains
+XLS1 SEL1 SELH1 SELB1 SELC1 VMAX1 VDD 0 level_shifter
+XLS2 SEL2 SELH2 SELB2 SELC2 VMAX2 VDD 0 level_shifter
+XLS3 SEL3 SELH3 SELB3 SELC3 VMAX3 VDD 0 level_shifter
+XLS4 SEL4 SELH4 SELB4 SELC4 VMAX4 VDD 0 level_shifter
+XLSA2 ABOVE2 ABOVEH2 ABOVEB2 ABOVEC2 VMAX2 VDD 0 level_shifter
+XLSA3 ABOVE3 ABOVEH3 ABOVEB3 ABOVEC3 VMAX3 VDD 0 level_shifter
+XLSA4 ABOVE4 ABOVEH4 ABOVEB4 ABOVEC4 VMAX4 VDD 0 level_shifter
+
+XPOWER SELH1 SELH2 SELH3 SELH4 SELB1 SELB2 SELB3 SELB4 SELC1 SELC2 SELC3 SELC4
++ ABOVEH2 ABOVEH3 ABOVEH4 ABOVEB2 ABOVEB3 ABOVEB4 ABOVEC2 ABOVEC3 ABOVEC4
++ VMAX1 VMAX2 VMAX3 VMAX4 VR1P VR2P VR3P VR4P OUT 0 power_stage
+
+.save v(VR2) v(VR3) v(VR4) i(vam3) i(vam4)
+.save v(vdd) v(sel1) v(sel2) v(sel3) v(sel4) v(above2) v(above3) v(above4)
+.save v(vmax1) v(vmax2) v(vmax3) v(vmax4)
+.save v(selh1) v(selh2) v(selh3) v(selh4) v(selb1) v(selb2) v(selb3) v(selb4)
+.save v(aboveh2) v(aboveh3) v(aboveh4) v(aboveb2) v(aboveb3) v(aboveb4)
+.save @n.xpower.xbs3.xmc.nsg13_hv_pmos[ids] @n.xpower.xbs3.xmd.nsg13_hv_pmos[ids]
+.save @n.xpower.xbs4.xmc.nsg13_hv_pmos[ids] @n.xpower.xbs4.xmd.nsg13_hv_pmos[ids]
+
+.control
+set num_threads=1
+* Take each operating point from the step bench's supply ramp, so that both holds start
+* on the same rails as they did there.
+optran 0 0 0 1n 2u 20n
+
+* Hold band 1 with VR3 at -3% and VR4 at +3%
+* Nothing moves in this hold, so the step is left to the truncation error.
+echo "band 1 held with VR3 at -3% and VR4 at +3%"
+alter VSRC3 = 1.94
+alter VSRC4 = 1.751
+set nostepsizelimit
+tran 0.1n 95n
+
+* Print the start state
+foreach name vdd sel1 sel2 sel3 sel4 above2 above3 above4 vmax1 vmax2 vmax3 vmax4 selh1 selh2 selh3 selh4 selb1 selb2 selb3 selb4 aboveh2 aboveh3 aboveh4 aboveb2 aboveb3 aboveb4
+  let start = v($name)[0]
+  echo "start_{$name}_v = $&start"
+end
+
+* Read the ties of switch 4 and the VR4 pin late in the hold
+let ic4 = @n.xpower.xbs4.xmc.nsg13_hv_pmos[ids] * 1000
+let id4 = @n.xpower.xbs4.xmd.nsg13_hv_pmos[ids] * 1000
+let back4 = -i(vam4) * 1000
+meas tran ic4avg avg ic4 from=60n to=95n
+meas tran id4avg avg id4 from=60n to=95n
+meas tran back4max max back4 from=60n to=95n
+meas tran hold3 find v(VR3) at=60n
+meas tran hold4 find v(VR4) at=60n
+echo "mixed_hold1_vr3_v = $&hold3"
+echo "mixed_hold1_vr4_v = $&hold4"
+echo "mixed_tie_mc4_ma = $&ic4avg"
+echo "mixed_tie_md4_ma = $&id4avg"
+echo "reverse_current_ma = $&back4max"
+
+* Hold band 2 with VR2 at -3% and VR3 at +3%
+* The up-step at 100 ns keeps the 0.1 ns step cap. The cap is read again at each resume.
+echo "band 2 held with VR2 at -3% and VR3 at +3%"
+alter VSRC2 = 2.328
+alter VSRC3 = 2.06
+stop when time = 99n
+stop when time = 125n
+tran 0.1n 195n
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+
+* Read the ties of switch 3 and the VR3 pin late in the hold
+let ic3 = @n.xpower.xbs3.xmc.nsg13_hv_pmos[ids] * 1000
+let id3 = @n.xpower.xbs3.xmd.nsg13_hv_pmos[ids] * 1000
+let back3 = -i(vam3) * 1000
+meas tran ic3avg avg ic3 from=160n to=195n
+meas tran id3avg avg id3 from=160n to=195n
+meas tran back3max max back3 from=160n to=195n
+meas tran hold2 find v(VR2) at=160n
+meas tran hold3b find v(VR3) at=160n
+echo "mixed_hold2_vr2_v = $&hold2"
+echo "mixed_hold2_vr3_v = $&hold3b"
+echo "mixed_tie_mc3_ma = $&ic3avg"
+echo "mixed_tie_md3_ma = $&id3avg"
+echo "reverse_current_ma = $&back3max"
+.endc
+
+.end
