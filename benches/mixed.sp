@@ -78,8 +78,8 @@ XPOWER SELH1 SELH2 SELH3 SELH4 SELB1 SELB2 SELB3 SELB4 SELC1 SELC2 SELC3 SELC4
 
 .control
 set num_threads=1
-* Take each operating point from the step bench's supply ramp, so that both holds start
-* on the same rails as they did there.
+* Take each operating point from the step bench's 2 us supply ramp, because Newton does not
+* always converge from scratch with the ties of an off switch in their window.
 optran 0 0 0 1n 2u 20n
 
 * Hold band 1 with VR3 at -3% and VR4 at +3%
@@ -90,7 +90,8 @@ alter VSRC4 = 1.751
 set nostepsizelimit
 tran 0.1n 95n
 
-* Print the start state
+* Print the start state of the first hold
+* The start check takes one start a run, and both holds start in band 1 from the same ramp.
 foreach name vdd sel1 sel2 sel3 sel4 above2 above3 above4 vmax1 vmax2 vmax3 vmax4 selh1 selh2 selh3 selh4 selb1 selb2 selb3 selb4 aboveh2 aboveh3 aboveh4 aboveb2 aboveb3 aboveb4
   let start = v($name)[0]
   echo "start_{$name}_v = $&start"
@@ -112,7 +113,8 @@ echo "mixed_tie_md4_ma = $&id4avg"
 echo "reverse_current_ma = $&back4max"
 
 * Hold band 2 with VR2 at -3% and VR3 at +3%
-* The up-step at 100 ns keeps the 0.1 ns step cap. The cap is read again at each resume.
+* Only the up-step, from 99 to 125 ns, keeps the 0.1 ns step cap. ngspice reads
+* nostepsizelimit again at each resume.
 echo "band 2 held with VR2 at -3% and VR3 at +3%"
 alter VSRC2 = 2.328
 alter VSRC3 = 2.06
