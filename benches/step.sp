@@ -85,8 +85,9 @@ XPOWER SELH1 SELH2 SELH3 SELH4 SELB1 SELB2 SELB3 SELB4 SELC1 SELC2 SELC3 SELC4
 .control
 set num_threads=1
 * Take every operating point from a supply ramp, because Newton does not always converge
-* from scratch with the ties of an off switch in their window. The ramp runs 2 us, ten time
-* constants of the rail capacitors, so that each run starts on settled rails.
+* from scratch with the ties of an off switch in their window. The ramp runs 2 us, nearly
+* seven time constants of the rail capacitors behind 30 mohm, so the rails are within a few mV
+* of settled at the start.
 optran 0 0 0 1n 2u 20n
 
 * Cap the step at 0.1 ns only around the code edges
