@@ -90,8 +90,7 @@ alter VSRC4 = 1.751
 set nostepsizelimit
 tran 0.1n 95n
 
-* Print the start state of the first hold
-* The start check takes one start a run, and both holds start in band 1 from the same ramp.
+* Print the start state of the hold
 foreach name vdd sel1 sel2 sel3 sel4 above2 above3 above4 vmax1 vmax2 vmax3 vmax4 selh1 selh2 selh3 selh4 selb1 selb2 selb3 selb4 aboveh2 aboveh3 aboveh4 aboveb2 aboveb3 aboveb4
   let start = v($name)[0]
   echo "start_{$name}_v = $&start"
@@ -125,6 +124,12 @@ unset nostepsizelimit
 resume
 set nostepsizelimit
 resume
+
+* Print the start state of the hold
+foreach name vdd sel1 sel2 sel3 sel4 above2 above3 above4 vmax1 vmax2 vmax3 vmax4 selh1 selh2 selh3 selh4 selb1 selb2 selb3 selb4 aboveh2 aboveh3 aboveh4 aboveb2 aboveb3 aboveb4
+  let start = v($name)[0]
+  echo "start_{$name}_v = $&start"
+end
 
 * Read the ties of switch 3 and the VR3 pin late in the hold
 let ic3 = @n.xpower.xbs3.xmc.nsg13_hv_pmos[ids] * 1000

@@ -434,11 +434,11 @@ def main():
         return 2
     path = Path(folder) / "record.dat"
     try:
-        band = start_check.check_folder(folder)
+        bands = start_check.check_folder(folder)
     except start_check.StartError as error:
         print(f"record_measure: start: {error}", file=sys.stderr)
         return 1
-    print(f"record_measure: start in band {band}, decoder and shifter latches at clean levels", file=sys.stderr)
+    print(f"record_measure: start in band {bands[0]}, decoder and shifter latches at clean levels", file=sys.stderr)
     try:
         columns = read_record(path)
         figures = measure(columns, log=lambda text: print(f"record_measure: {text}", file=sys.stderr))

@@ -28,8 +28,12 @@ class StartError(Exception):
 
 
 def read_start(text):
-    """Node voltages from the start_NAME_v lines of a run log."""
-    values = {}
+    """Node voltages from the start_NAME_v lines of a run log, one set a measured run.
+
+    A deck that runs several transients prints one set before each, and a name seen again
+    opens the next set.
+    """
+    starts = [{}]
     for number, line in enumerate(text.splitlines(), 1):
         if not line.startswith("start_"):
             continue
@@ -43,17 +47,18 @@ def read_start(text):
             raise StartError(f"line {number}: {value!r} is not a number") from None
         if voltage != voltage or voltage in (float("inf"), float("-inf")):
             raise StartError(f"line {number}: start_{name}_v is not finite")
-        if name in values:
-            raise StartError(f"start_{name}_v is printed twice")
-        values[name] = voltage
-    if not values:
+        if name in starts[-1]:
+            starts.append({})
+        starts[-1][name] = voltage
+    if not starts[0]:
         raise StartError("the log holds no start_NAME_v line")
-    missing = [name for name in REQUIRED if name not in values]
-    if "env" in values and "pg" not in values:
-        missing.append("pg")
-    if missing:
-        raise StartError("missing start values: " + ", ".join(missing))
-    return values
+    for index, values in enumerate(starts, 1):
+        missing = [name for name in REQUIRED if name not in values]
+        if "env" in values and "pg" not in values:
+            missing.append("pg")
+        if missing:
+            raise StartError(f"start {index} misses " + ", ".join(missing))
+    return starts
 
 
 def level(value, supply, name):
@@ -113,12 +118,23 @@ def check(values):
     return band
 
 
+def check_all(starts):
+    """Check every start of a run; return their bands."""
+    bands = []
+    for index, values in enumerate(starts, 1):
+        try:
+            bands.append(check(values))
+        except StartError as error:
+            raise StartError(f"start {index}: {error}") from None
+    return bands
+
+
 def check_folder(folder):
-    """Check the start state printed in the run log of a run folder; return the band."""
+    """Check the start states printed in the run log of a run folder; return their bands."""
     path = Path(folder) / "run.log"
     if not path.is_file():
         raise StartError(f"{path} is missing")
-    return check(read_start(path.read_text(errors="replace")))
+    return check_all(read_start(path.read_text(errors="replace")))
 
 
 def main():
@@ -127,12 +143,13 @@ def main():
         print("start_check: error: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        band = check_folder(folder)
+        bands = check_folder(folder)
     except StartError as error:
         print(f"start_check: error: {error}", file=sys.stderr)
         return 1
-    print(f"start_check: band {band}, decoder and {len(SWITCHES) + len(ABOVE)} shifter latches at clean levels",
-          file=sys.stderr)
+    for index, band in enumerate(bands, 1):
+        print(f"start_check: start {index} in band {band}, codes and {len(SWITCHES) + len(ABOVE)} shifter latches "
+              "at clean levels", file=sys.stderr)
     return 0
 
 

@@ -8,7 +8,9 @@ from synthetic import ENV_OF_BAND, START_WELLS, start_log, start_state
 
 
 def check(values):
-    return sc.check(sc.read_start(start_log(values)))
+    starts = sc.read_start(start_log(values))
+    assert len(starts) == 1
+    return sc.check(starts[0])
 
 
 # Clean starts
@@ -125,7 +127,7 @@ def test_power_good_low_fails():
 def test_missing_node_fails():
     values = start_state(0)
     del values["aboveb4"]
-    with pytest.raises(sc.StartError, match="missing start values: aboveb4"):
+    with pytest.raises(sc.StartError, match="start 1 misses aboveb4"):
         check(values)
 
 
@@ -140,11 +142,24 @@ def test_env_without_pg_fails():
     ("start_sel1_v = high", "is not a number"),
     ("start_sel1_v = nan", "not finite"),
     ("start_sel1_v 1.2", "is not 'start_NAME_v = VALUE'"),
-    ("start_vdd_v = 1.2", "printed twice"),
+    ("start_vdd_v = 1.2", "start 2 misses sel1"),
 ])
 def test_garbled_line_fails(line, message):
     with pytest.raises(sc.StartError, match=message):
         sc.read_start(start_log(start_state(0)) + line + "\n")
+
+
+def test_every_start_of_a_run_is_checked():
+    good = start_log(start_state(1, whole=False))
+    bad_values = start_state(1, whole=False)
+    bad_values["selb3"] = bad_values["selh3"]
+    bad = start_log(bad_values)
+    assert sc.check_all(sc.read_start(good + good)) == [1, 1]
+    for text in (good + bad, bad + good):
+        with pytest.raises(sc.StartError, match="shifter sel3"):
+            sc.check_all(sc.read_start(text))
+    with pytest.raises(sc.StartError, match="start 2: shifter sel3"):
+        sc.check_all(sc.read_start(good + bad))
 
 
 def test_log_without_start_fails():
@@ -162,7 +177,7 @@ def test_command_passes_a_clean_start(tmp_path):
     (tmp_path / "run.log").write_text(start_log(start_state(2)))
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "band 2" in result.stderr
+    assert "start 1 in band 2" in result.stderr
     assert result.stdout == ""
 
 
