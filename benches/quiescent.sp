@@ -4,7 +4,7 @@ ortdss quiescent bench
 .include $ROOT/benches/supplies.inc
 
 * envelope held in each band for 70 ns
-* The stage powers up into band 1. After a step the control power is within 0.2% of its
+* The stage powers up into band 0, on VR4. After a step the control power is within 0.2% of its
 * 200 ns value once 20 ns have passed.
 Venv ENV_SRC 0 PWL(0 0.60 70n 0.60 72n 0.75 140n 0.75 142n 0.85 210n 0.85 212n 0.97 280n 0.97)
 
