@@ -33,6 +33,8 @@ Convergence moves between the cases with small changes to the well logic. The we
 
 ## Bench start
 
-Newton's result for the whole circuit moved with every small change of the front end or the power path, and it failed at ff_cold in the first full sign-off run. The whole-circuit benches (drop, quiescent, record) therefore find their operating point as a power-on. They run ngspice's `optran 1 0 0 1n 3u 1u` before the transient, which ramps every supply from zero over 1 us with RST_N low and then settles for 2 us, so the 10 uF rail capacitors are charged and every latch is set by its inputs. This start converged at tt, ss_hot, ss_cold and ff_cold with the same netlist.
+Newton's result for the whole circuit moved with every small change of the front end or the power path, and it failed at ff_cold in the first full sign-off run. The whole-circuit benches (drop, quiescent, record) therefore find their operating point as a power-on. They run ngspice's `optran 0 0 0 5n 3u 1u` before the transient, which ramps every supply from zero over 1 us, releases RST_N through a power-on reset in the bench once VDD is up, and settles for 2 us more, so the 10 uF rail capacitors are charged and every latch is set by its inputs. The stage then starts its transient already on the rail of the first band. The first cut of this start (`optran 1 0 0 1n 3u 1u`, RST_N released 5 ns into the transient) took twice the iterations, and its 10 uA IBIAS source fell to zero between 2 and 3 us, because ngspice goes on applying its ramp to current sources after the ramp time. IBIAS is now a transconductance driven by a voltage source.
+
+Each of these benches, and the power-stage benches step and mixed, prints the voltage of every decoder output, well and level-shifter latch at the start of its measured transient (lines `start_NAME_v`). `scripts/start_check.py` fails the run if any of them sits between its levels, if a latch disagrees with its input, if the select is not one-hot, or if the decoded band is not the band of ENV. A failed operating point that fell back to a transient start and left a latch metastable therefore gives no figure.
 
 A start with `uic` was tried first, with the rail capacitors, the wells, the off gates and the level shifter and driver nodes set by `.ic`. It ran at tt but stopped within 0.3 ns at ss_hot and ff_cold, because the PSP devices' internal source and drain nodes start at zero under the full terminal voltages. It was dropped.
