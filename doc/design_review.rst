@@ -62,7 +62,9 @@ test or run that covers it. A row whose covering run is not yet in CI says so.
      - major
      - Faults are aimed at short benches, a corner gets three power-up runs, and the plan keeps a
        CPU table held to the record's CPU time measured at the first landing.
-     - CPU table and CI wall time in the README.
+     - CPU table and CI wall time in the README, from each landing's clean-clone CI run. The faults
+       now rerun short benches (the power-path fault the mixed bench), and the benches simulate only
+       what they measure (CPU time note).
    * - 7
      - The power-up bench ramped rails up only and read rail-pin current, where a 10 mA reverse
        current can hide behind well charging. It judged the wells only after settling.
@@ -279,11 +281,12 @@ Findings 11 to 14 above are closed by the same rebuild, as their rows now say.
      - major
      - Mc is released once above[n] is high and switch n's on flag is low. Rails vary
        independently within 3%.
-     - Step bench, bands 1 and 2 held with VR3 -3% and VR4 +3% and with VR2 -3% and VR3 +3%, printing
-       tie currents and rail-pin currents, row ``step_mixed_reverse_current``. Both holds used to start
-       on rails still charging (VR3 at 1.40 V instead of 2.06 V), which gave the 1.93 mA of the last
-       landing. They now start from a 2 us supply ramp and print the rail voltages. The planted fault
-       ``tests/faults/rail_tie_release.patch`` removes the release and gives 18.6 mA at tt.
+     - Mixed bench (``benches/mixed.sp``), bands 1 and 2 held with VR3 -3% and VR4 +3% and with
+       VR2 -3% and VR3 +3%, printing tie currents and rail-pin currents, row
+       ``mixed_reverse_current``. Both holds used to start on rails still charging (VR3 at 1.40 V
+       instead of 2.06 V), which gave the 1.93 mA of an earlier landing. They now start from a 2 us
+       supply ramp and print the rail voltages. The planted fault
+       ``tests/faults/rail_tie_release.patch`` removes the release and gives 18.7 mA at tt.
    * - 21
      - Dropping the bank's schematic blocks from the models configuration leaves the threshold
        rows, the pair margins and the comparator delays with no netlist.
