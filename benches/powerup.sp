@@ -36,45 +36,68 @@ Venv ENV_SRC 0 PWL(0 0.75 219u 0.75 219.01u 0.97)
 * held by leakage alone, and at ss_hot the solver stops there without it. It adds 3 pA at 3 V.
 .option rshunt=1e12
 
-* Force a timepoint every 4 ns through each supply and RST_N edge and each trip of the rail
-* monitor, and every 1 ns through the trips that move PG. A comparator of the monitor, and at
-* a PG edge the decoder and the power path too, switch within a few ns there, and a 20 ns step
-* across the edge fails to converge. Each trip
-* window covers the rail tolerance and the lag of the rail filter. The pulse sources sit in
-* series, and every pulse edge is a breakpoint.
-Vpace1 PACE1 0 PULSE(0 1 0u 4n 4n 4n 16n 150) $ VDD rise and RST_N release
-Vpace2 PACE2 PACE1 PULSE(0 1 13.6u 4n 4n 4n 16n 75) $ VR4 rising trip
-Vpace3 PACE3 PACE2 PULSE(0 1 23.6u 4n 4n 4n 16n 75) $ VR3 rising trip
-Vpace4 PACE4 PACE3 PULSE(0 1 33.6u 4n 4n 4n 16n 75) $ VR2 rising trip
-Vpace5 PACE5 PACE4 PULSE(0 1 43.6u 1n 1n 1n 4n 300) $ VR1 rising trip, PG edge
-Vpace6 PACE6 PACE5 PULSE(0 1 65.8u 1n 1n 1n 4n 276) $ VR1 falling trip, PG edge
-Vpace7 PACE7 PACE6 PULSE(0 1 75.8u 4n 4n 4n 16n 69) $ VR2 falling trip
-Vpace8 PACE8 PACE7 PULSE(0 1 85.8u 4n 4n 4n 16n 69) $ VR3 falling trip
-Vpace9 PACE9 PACE8 PULSE(0 1 95.8u 4n 4n 4n 16n 69) $ VR4 falling trip
-Vpace10 PACE10 PACE9 PULSE(0 1 104.9u 4n 4n 4n 16n 144) $ RST_N and VDD fall
-Vpace11 PACE11 PACE10 PULSE(0 1 110u 4n 4n 4n 16n 150) $ VDD rise and RST_N release
-Vpace12 PACE12 PACE11 PULSE(0 1 123.6u 4n 4n 4n 16n 75) $ VR1 rising trip
-Vpace13 PACE13 PACE12 PULSE(0 1 133.6u 4n 4n 4n 16n 75) $ VR2 rising trip
-Vpace14 PACE14 PACE13 PULSE(0 1 143.6u 4n 4n 4n 16n 75) $ VR3 rising trip
-Vpace15 PACE15 PACE14 PULSE(0 1 153.6u 1n 1n 1n 4n 300) $ VR4 rising trip, PG edge
-Vpace16 PACE16 PACE15 PULSE(0 1 175.8u 1n 1n 1n 4n 276) $ VR4 falling trip, PG edge
-Vpace17 PACE17 PACE16 PULSE(0 1 185.8u 4n 4n 4n 16n 69) $ VR3 falling trip
-Vpace18 PACE18 PACE17 PULSE(0 1 195.8u 4n 4n 4n 16n 69) $ VR2 falling trip
-Vpace19 PACE19 PACE18 PULSE(0 1 205.8u 4n 4n 4n 16n 69) $ VR1 falling trip
-Vpace20 PACE20 PACE19 PULSE(0 1 214.9u 4n 4n 4n 16n 144) $ RST_N and VDD fall
-Vpace21 PACE21 PACE20 PULSE(0 1 220u 4n 4n 4n 16n 150) $ VDD rise and RST_N release
-Vpace22 PACE22 PACE21 PULSE(0 1 233.6u 4n 4n 4n 16n 75) $ VR4 rising trip
-Vpace23 PACE23 PACE22 PULSE(0 1 243.6u 4n 4n 4n 16n 75) $ VR3 rising trip
-Vpace24 PACE24 PACE23 PULSE(0 1 253.6u 4n 4n 4n 16n 75) $ VR2 rising trip
-Vpace25 PACE25 PACE24 PULSE(0 1 263.6u 1n 1n 1n 4n 300) $ VR1 rising trip, PG edge
-Vpace26 PACE26 PACE25 PULSE(0 1 269.95u 4n 4n 4n 16n 22) $ RST_N asserted
-Vpace27 PACE27 PACE26 PULSE(0 1 273.95u 4n 4n 4n 16n 22) $ RST_N released
-Vpace28 PACE28 PACE27 PULSE(0 1 285.8u 1n 1n 1n 4n 276) $ VR1 falling trip, PG edge
-Vpace29 PACE29 PACE28 PULSE(0 1 295.8u 4n 4n 4n 16n 69) $ VR2 falling trip
-Vpace30 PACE30 PACE29 PULSE(0 1 305.8u 4n 4n 4n 16n 69) $ VR3 falling trip
-Vpace31 PACE31 PACE30 PULSE(0 1 315.8u 4n 4n 4n 16n 69) $ VR4 falling trip
-Vpace32 PACE32 PACE31 PULSE(0 1 324.9u 4n 4n 4n 16n 144) $ RST_N and VDD fall
-Rpace PACE32 0 1meg
+* Trip instants of the rail monitor from the start of a 10 us ramp. On these ramps the monitor
+* trips at 90.1 to 90.4% of the nominal rail rising and 87.5 to 87.9% falling at every corner, and
+* each rail lags its source by 0.2 us (20 mohm into 10 uF). Move these with the monitor's trips.
+.param lag=0.2u
+.param rise1={lag + 10u*0.902*3.2/vu} fall1={lag + 10u*(1 - 0.877*3.2/vu)}
+.param rise2={lag + 10u*0.902*2.4/vv} fall2={lag + 10u*(1 - 0.877*2.4/vv)}
+.param rise3={lag + 10u*0.902*2.0/vw} fall3={lag + 10u*(1 - 0.877*2.0/vw)}
+.param rise4={lag + 10u*0.902*1.7/vx} fall4={lag + 10u*(1 - 0.877*1.7/vx)}
+
+* A step that spans a trip of the monitor or part of a VDD fall fails to converge, and every
+* shorter retry fails too, down to "timestep too small". Force timepoints every 4 ns from 100 ns
+* before each trip to 150 ns after it, every 2 ns at the trips that move PG (the decoder and the
+* power path switch within the same few ns), and every 20 ns through each VDD fall. From 0.4 to
+* 4.4 us into each rising ramp a well follows its rail through the junction, and steps longer than
+* about 40 ns read its off current up to 5% low, so a timepoint is forced every 100 ns there.
+* Each window is a PULSE source in a series string on 1 Mohm, and every pulse edge is a breakpoint.
+
+* run 1
+Vpace1 PACE1 0 PULSE(0 1 5.4u 100n 100n 100n 400n 10) $ VR4 ramp
+Vpace2 PACE2 PACE1 PULSE(0 1 {5u + rise4 - 100n} 4n 4n 4n 16n 16) $ VR4 rising trip
+Vpace3 PACE3 PACE2 PULSE(0 1 15.4u 100n 100n 100n 400n 10) $ VR3 ramp
+Vpace4 PACE4 PACE3 PULSE(0 1 {15u + rise3 - 100n} 4n 4n 4n 16n 16) $ VR3 rising trip
+Vpace5 PACE5 PACE4 PULSE(0 1 25.4u 100n 100n 100n 400n 10) $ VR2 ramp
+Vpace6 PACE6 PACE5 PULSE(0 1 {25u + rise2 - 100n} 4n 4n 4n 16n 16) $ VR2 rising trip
+Vpace7 PACE7 PACE6 PULSE(0 1 35.4u 100n 100n 100n 400n 10) $ VR1 ramp
+Vpace8 PACE8 PACE7 PULSE(0 1 {35u + rise1 - 100n} 2n 2n 2n 8n 31) $ VR1 rising trip, PG rise
+Vpace9 PACE9 PACE8 PULSE(0 1 {65u + fall1 - 100n} 2n 2n 2n 8n 31) $ VR1 falling trip, PG fall
+Vpace10 PACE10 PACE9 PULSE(0 1 {75u + fall2 - 100n} 4n 4n 4n 16n 16) $ VR2 falling trip
+Vpace11 PACE11 PACE10 PULSE(0 1 {85u + fall3 - 100n} 4n 4n 4n 16n 16) $ VR3 falling trip
+Vpace12 PACE12 PACE11 PULSE(0 1 {95u + fall4 - 100n} 4n 4n 4n 16n 16) $ VR4 falling trip
+Vpace13 PACE13 PACE12 PULSE(0 1 105.95u 20n 20n 20n 80n 15) $ VDD fall
+
+* run 2
+Vpace14 PACE14 PACE13 PULSE(0 1 115.4u 100n 100n 100n 400n 10) $ VR1 ramp
+Vpace15 PACE15 PACE14 PULSE(0 1 {115u + rise1 - 100n} 4n 4n 4n 16n 16) $ VR1 rising trip
+Vpace16 PACE16 PACE15 PULSE(0 1 125.4u 100n 100n 100n 400n 10) $ VR2 ramp
+Vpace17 PACE17 PACE16 PULSE(0 1 {125u + rise2 - 100n} 4n 4n 4n 16n 16) $ VR2 rising trip
+Vpace18 PACE18 PACE17 PULSE(0 1 135.4u 100n 100n 100n 400n 10) $ VR3 ramp
+Vpace19 PACE19 PACE18 PULSE(0 1 {135u + rise3 - 100n} 4n 4n 4n 16n 16) $ VR3 rising trip
+Vpace20 PACE20 PACE19 PULSE(0 1 145.4u 100n 100n 100n 400n 10) $ VR4 ramp
+Vpace21 PACE21 PACE20 PULSE(0 1 {145u + rise4 - 100n} 2n 2n 2n 8n 31) $ VR4 rising trip, PG rise
+Vpace22 PACE22 PACE21 PULSE(0 1 {175u + fall4 - 100n} 2n 2n 2n 8n 31) $ VR4 falling trip, PG fall
+Vpace23 PACE23 PACE22 PULSE(0 1 {185u + fall3 - 100n} 4n 4n 4n 16n 16) $ VR3 falling trip
+Vpace24 PACE24 PACE23 PULSE(0 1 {195u + fall2 - 100n} 4n 4n 4n 16n 16) $ VR2 falling trip
+Vpace25 PACE25 PACE24 PULSE(0 1 {205u + fall1 - 100n} 4n 4n 4n 16n 16) $ VR1 falling trip
+Vpace26 PACE26 PACE25 PULSE(0 1 215.95u 20n 20n 20n 80n 15) $ VDD fall
+
+* run 3
+Vpace27 PACE27 PACE26 PULSE(0 1 225.4u 100n 100n 100n 400n 10) $ VR4 ramp
+Vpace28 PACE28 PACE27 PULSE(0 1 {225u + rise4 - 100n} 4n 4n 4n 16n 16) $ VR4 rising trip
+Vpace29 PACE29 PACE28 PULSE(0 1 235.4u 100n 100n 100n 400n 10) $ VR3 ramp
+Vpace30 PACE30 PACE29 PULSE(0 1 {235u + rise3 - 100n} 4n 4n 4n 16n 16) $ VR3 rising trip
+Vpace31 PACE31 PACE30 PULSE(0 1 245.4u 100n 100n 100n 400n 10) $ VR2 ramp
+Vpace32 PACE32 PACE31 PULSE(0 1 {245u + rise2 - 100n} 4n 4n 4n 16n 16) $ VR2 rising trip
+Vpace33 PACE33 PACE32 PULSE(0 1 255.4u 100n 100n 100n 400n 10) $ VR1 ramp
+Vpace34 PACE34 PACE33 PULSE(0 1 {255u + rise1 - 100n} 2n 2n 2n 8n 31) $ VR1 rising trip, PG rise
+Vpace35 PACE35 PACE34 PULSE(0 1 {285u + fall1 - 100n} 2n 2n 2n 8n 31) $ VR1 falling trip, PG fall
+Vpace36 PACE36 PACE35 PULSE(0 1 {295u + fall2 - 100n} 4n 4n 4n 16n 16) $ VR2 falling trip
+Vpace37 PACE37 PACE36 PULSE(0 1 {305u + fall3 - 100n} 4n 4n 4n 16n 16) $ VR3 falling trip
+Vpace38 PACE38 PACE37 PULSE(0 1 {315u + fall4 - 100n} 4n 4n 4n 16n 16) $ VR4 falling trip
+Vpace39 PACE39 PACE38 PULSE(0 1 325.95u 20n 20n 20n 80n 15) $ VDD fall
+Rpace PACE39 0 1meg
 
 * scripts/powerup_measure.py reads powerup.dat and prints each run's figures once the run has
 * ended. A switch counts as off from the first point at which its select is low and its gate is
@@ -85,7 +108,7 @@ Rpace PACE32 0 1meg
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.pg)
+save v(xdut.pg)
 + v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4)
 + v(xdut.xpower.gate1) v(xdut.xpower.gate2) v(xdut.xpower.gate3) v(xdut.xpower.gate4)
 + v(xdut.vmax1) v(xdut.vmax2) v(xdut.vmax3) v(xdut.vmax4)
@@ -93,10 +116,9 @@ save v(vdd) v(xdut.pg)
 + v(xdut.xpower.out1) v(xdut.xpower.out2) v(xdut.xpower.out3) v(xdut.xpower.out4)
 + @n.xdut.xpower.xsw1.xm1.nsg13_hv_pmos[ids] @n.xdut.xpower.xsw2.xm1.nsg13_hv_pmos[ids]
 + @n.xdut.xpower.xsw3.xm1.nsg13_hv_pmos[ids] @n.xdut.xpower.xsw4.xm1.nsg13_hv_pmos[ids]
-tran 10n 330u 0 20n
+tran 10n 330u 0 500n
 
 * write the switch terminals for the power-up measurement
-let vdd = v(vdd)
 let pg = v(xdut.pg)
 let sel1 = v(xdut.sel1)
 let sel2 = v(xdut.sel2)
@@ -124,7 +146,7 @@ let ids3 = @n.xdut.xpower.xsw3.xm1.nsg13_hv_pmos[ids]
 let ids4 = @n.xdut.xpower.xsw4.xm1.nsg13_hv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.dat vdd pg sel1 sel2 sel3 sel4 gate1 gate2 gate3 gate4 well1 well2 well3 well4
+wrdata powerup.dat pg sel1 sel2 sel3 sel4 gate1 gate2 gate3 gate4 well1 well2 well3 well4
 + rail1 rail2 rail3 rail4 out1 out2 out3 out4 ids1 ids2 ids3 ids4
 .endc
 .end
