@@ -38,7 +38,7 @@ Venv ENV_SRC 0 PWL(0 0.75 219u 0.75 219.01u 0.97)
 
 * Trip instants of the rail monitor from the start of a 10 us ramp. On these ramps the monitor
 * trips at 90.1 to 90.4% of the nominal rail rising and 87.5 to 87.9% falling at every corner, and
-* each rail lags its source by 0.2 us (20 mohm into 10 uF). Move these with the monitor's trips.
+* each rail lags its source by 0.2 us (20 mohm into 10 uF). Update these if the trips move.
 .param lag=0.2u
 .param rise1={lag + 10u*0.902*3.2/vu} fall1={lag + 10u*(1 - 0.877*3.2/vu)}
 .param rise2={lag + 10u*0.902*2.4/vv} fall2={lag + 10u*(1 - 0.877*2.4/vv)}
@@ -46,12 +46,13 @@ Venv ENV_SRC 0 PWL(0 0.75 219u 0.75 219.01u 0.97)
 .param rise4={lag + 10u*0.902*1.7/vx} fall4={lag + 10u*(1 - 0.877*1.7/vx)}
 
 * A step that spans a trip of the monitor or part of a VDD fall fails to converge, and every
-* shorter retry fails too, down to "timestep too small". Force timepoints every 4 ns from 100 ns
+* shorter retry fails too, down to "timestep too small". Force a timepoint every 4 ns from 100 ns
 * before each trip to 150 ns after it, every 2 ns at the trips that move PG (the decoder and the
 * power path switch within the same few ns), and every 20 ns through each VDD fall. From 0.4 to
-* 4.4 us into each rising ramp a well follows its rail through the junction, and steps longer than
-* about 40 ns read its off current up to 5% low, so a timepoint is forced every 100 ns there.
-* Each window is a PULSE source in a series string on 1 Mohm, and every pulse edge is a breakpoint.
+* 4.4 us into each rising ramp a well follows its rail through the junction, and the free step
+* (60 to 100 ns) reads its off current up to 5% low, so a timepoint is forced every 100 ns there.
+* Each window is a PULSE source in a series string on 1 Mohm. Every pulse edge is a breakpoint,
+* and ngspice restarts at a tenth of the gap after each one.
 
 * run 1
 Vpace1 PACE1 0 PULSE(0 1 5.4u 100n 100n 100n 400n 10) $ VR4 ramp
