@@ -36,6 +36,9 @@ Venv ENV_SRC 0 PWL(0 0.75 219u 0.75 219.01u 0.97)
 * held by leakage alone, and at ss_hot the solver stops there without it. It adds 3 pA at 3 V.
 .option rshunt=1e12
 
+* KLU factors this matrix in half the time of Sparse 1.3
+.options klu
+
 * Trip instants of the rail monitor from the start of a 10 us ramp. On these ramps the monitor
 * trips at 90.1 to 90.4% of the nominal rail rising and 87.5 to 87.9% falling at every corner, and
 * each rail lags its source by 0.2 us (20 mohm into 10 uF). Update these if the trips move.
