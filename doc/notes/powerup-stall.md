@@ -146,3 +146,18 @@ These are complete runs of the power-up bench of commit 4ccfd06 through `signoff
 | ff_cold | 3.91 mA | 0.0018 mV | 438 mV |
 
 The kept bench takes 7 min 36 s of CPU at tt (`signoff sim ... -j 1`). The causes of the missed figures are in the notes on the output driven while PG is low and on RST_N in band 3.
+
+## Windows placed from the trips
+
+The fixed windows above forced a timepoint every 4 ns through 1.2 us around every trip and every 1 ns at the six trips that move PG, and capped every other step at 20 ns. That took about 93,000 timepoints and 214,000 Newton iterations, 806 CPU-seconds at tt on an idle machine. The bench now places each window from the trip instant that the corner's rail value gives (the monitor trips at 90.1 to 90.4% of the nominal rail rising and 87.5 to 87.9% falling on these ramps, each rail 0.2 us behind its source), within about 15 ns of the monitor's edge at every corner. A timepoint is forced every 4 ns from 100 ns before each trip to 150 ns after it, every 2 ns where PG moves, every 20 ns through each VDD fall, and every 100 ns for the first 4.4 us of each rising ramp, where a well follows its rail through the junction and a free step read its off current up to 5% low. The step is otherwise free up to 500 ns, and the bench solves with KLU.
+
+| Change, private runs of the bench | Result |
+|---|---|
+| no windows | stops at 24.01 us (tt) and 24.07 us (ss_cold), before the VR3 rising trip |
+| trip windows at 16 ns | stops at ss_cold at 24.488 us |
+| every trip window at 8 ns | stops at ss_cold at 264.501 us, the PG rise of run 3 |
+| no window at the VDD falls | stops at ff_cold at 216.18 us |
+| `itl4=50` or `pivtol=1e-20` with 8 ns windows | stops at the same instant |
+| kept windows | all three runs complete at every corner, about 23,000 timepoints and 67,000 iterations, 205 CPU-seconds at tt and 230 at ss_cold on an idle machine |
+
+Note that the windows follow the monitor's trip levels. A change of those levels must move the windows with it, or a trip can fall outside its window and stop the run.
