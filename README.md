@@ -32,11 +32,11 @@ rails are outside this IP.
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/ortdss.toml` of this landing (clean clone of this landing, with an empty HOME),
-simulated by ngspice 45 at the corners tt, ss_hot, ss_cold, ff_hot and ff_cold. The comparator bank
-is the extracted layout in every whole-circuit bench (record, drop, quiescent, powerup, threshold).
-The power stage (drivers, body selectors, switches) is the schematic with estimated wire loads, and
-the step and comparator_cm benches simulate schematic blocks alone. The model does not exist yet.
+Every figure below comes from `signoff run signoff/ortdss.toml` in the clean-clone CI run of commit
+3ec77cc (empty HOME), simulated by ngspice 45 at the corners tt, ss_hot, ss_cold, ff_hot and ff_cold.
+The comparator bank is the extracted layout in every whole-circuit bench (record, drop, quiescent,
+powerup, threshold). The power stage (drivers, body selectors, switches) is the schematic with
+estimated wire loads, and the step, mixed and comparator_cm benches simulate schematic blocks alone. The model does not exist yet.
 Every row not met is listed with its reason in `signoff/pending`, which CI prints.
 
 | Row | Specification | At tt | Worst corner | Netlist | Status |
@@ -45,11 +45,11 @@ Every row not met is listed with its reason in `signoff/pending`, which CI print
 | function | 0 at every corner | 0 | 0 at every corner | extracted bank | met |
 | drop | at most 100 mV, worst rail | 53.8 mV | 68.5 mV (ss_hot) | extracted bank | met |
 | settling | at most 30 ns | 20.0 ns | 25.3 ns (ss_hot) | extracted bank | met |
-| bbm_dip | at most 300 mV | 113 mV | 150 mV (ss_hot) | extracted bank | met |
+| bbm_dip | at most 300 mV | 113 mV | 149 mV (ss_hot) | extracted bank | met |
 | efficiency | at least 88% at tt | 95.6% | | extracted bank | met |
-| threshold_error_070 | within 15 mV, 3 sigma of 30 samples at tt | -6.95 mV | | extracted bank | met |
-| threshold_error_080 | within 15 mV, 3 sigma of 30 samples at tt | -7.45 mV | | extracted bank | met |
-| threshold_error_090 | within 15 mV, 3 sigma of 30 samples at tt | -5.65 mV | | extracted bank | met |
+| threshold_error_070 | within 15 mV, 3 sigma of 30 samples at tt | -6.96 mV | | extracted bank | met |
+| threshold_error_080 | within 15 mV, 3 sigma of 30 samples at tt | -7.47 mV | | extracted bank | met |
+| threshold_error_090 | within 15 mV, 3 sigma of 30 samples at tt | -5.66 mV | | extracted bank | met |
 | quiescent | at most 0.5 mW at tt | 0.164 mW | | extracted bank | met |
 | powerup_off_current | at most 1 mA | 0.0015 mA | 0.193 mA (ff_hot) | extracted bank | met |
 | powerup_nwell | at most 50 mV | 0.035 mV | 0.045 mV (ff_hot) | extracted bank | met |
@@ -63,11 +63,11 @@ The project adds its own rows for the limits that the design review set, judged 
 | Row | Limit | At tt | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
 | step_forward_bias | at most 300 mV | 866 mV | 930 mV (ff_cold) | schematic | open |
-| step_reverse_current | at most 1 mA | 0.066 mA | 82.5 mA (ss_cold), 18.9 mA (ss_hot), 1.02 mA (ff_hot), met at ff_cold | schematic | open |
+| step_reverse_current | at most 1 mA | 0.067 mA | 82.5 mA (ss_cold), 19.1 mA (ss_hot), met at ff_hot (0.94 mA) and ff_cold | schematic | open |
 | step_handover_gap | at most 1.5 ns | 2.46 ns | 3.25 ns (ss_hot) | schematic | open |
-| step_dead_time | 0.2 to 0.8 ns | 0.41 to 1.03 ns | 0.17 to 1.81 ns (ff_cold to ss_hot), met at ff_hot | schematic | open |
-| step_offwell_forward_bias | at most 300 mV | 0.029 mV | 0.040 mV (ff_hot) | schematic | met |
-| step_mixed_reverse_current | at most 1 mA | -0.034 mA | -0.023 mA (ss_cold) | schematic | met |
+| step_dead_time | 0.2 to 0.8 ns | 0.41 to 1.04 ns | 0.15 to 1.81 ns (ff_cold to ss_hot), met at ff_hot | schematic | open |
+| step_offwell_forward_bias | at most 300 mV | 0.029 mV | 0.041 mV (ff_hot) | schematic | met |
+| mixed_reverse_current | at most 1 mA | -0.034 mA | -0.023 mA (ss_cold) | schematic | met |
 | record_forward_bias | at most 300 mV | 884 mV | 927 mV (ff_cold) | extracted bank | open |
 | powerup_forward_bias | at most 300 mV | 251 mV | 287 mV (ff_cold) | extracted bank | met |
 | comparator_pair_margin_070, _090 | at least 0 mV | 179 mV, 181 mV | 21.7 mV, 26.4 mV (ss_hot) | schematic comparator | met |
@@ -82,8 +82,8 @@ row.
 Two faults are planted. The layout fault (`tests/faults/cap_strap_short.patch`, a capacitor strap
 that stops short of its via) is caught by LVS. The power-path fault
 (`tests/faults/rail_tie_release.patch`, the rail tie of switch 4 no longer released once a higher
-rail is selected) is caught by step_mixed_reverse_current, which reads 27.2 mA (ff_cold) in the
-faulted copy.
+rail is selected) is caught by mixed_reverse_current on the short mixed bench, which reads 27.2 mA
+(ff_cold) in the faulted copy.
 
 The drawn bank has its own configuration, `signoff/comparator_bank.toml`, judged in the same CI run.
 
@@ -91,9 +91,9 @@ The drawn bank has its own configuration, `signoff/comparator_bank.toml`, judged
 |---|---|---|---|
 | DRC (kit deck, density and antenna rules not run) | 0 errors | 0 | |
 | LVS | match | match | |
-| threshold_error_070 | within 15 mV, 3 sigma of 30 samples | -7.82 mV | ff_hot (tt, ss_cold, ff_hot run) |
-| threshold_error_080 | within 15 mV, 3 sigma of 30 samples | -8.45 mV | ff_hot |
-| threshold_error_090 | within 15 mV, 3 sigma of 30 samples | -6.47 mV | ff_hot |
+| threshold_error_070 | within 15 mV, 3 sigma of 30 samples | -7.84 mV | ff_hot (tt, ss_cold, ff_hot run) |
+| threshold_error_080 | within 15 mV, 3 sigma of 30 samples | -8.46 mV | ff_hot |
+| threshold_error_090 | within 15 mV, 3 sigma of 30 samples | -6.49 mV | ff_hot |
 | cell area | | 71277 um2 (519.5 by 138.8 um) | |
 
 This configuration ends SIGNOFF PASS. The drawing, the comparators' slower loops once extracted,
@@ -102,7 +102,7 @@ and the per-corner threshold figures are in the bank layout note (`doc/notes/ban
 ![The 2 us record at tt: ENV with its thresholds, and OUT with the four n-wells](doc/record_tt.png)
 
 The record picture was made by `python3 scripts/plot_record.py RECORD doc/record_tt.png` from the
-record.dat of the record bench at tt in this landing's clean-clone CI run (extracted bank). The dip
+record.dat of the record bench at tt in the clean-clone CI run of commit 3ec77cc (extracted bank). The dip
 of VMAX2 near 410 ns is the middle level cancelled on a fast down-jump that the row
 record_forward_bias misses.
 
@@ -123,13 +123,16 @@ run's figures only once that run has reached its end, so a run that stops gives 
 ## Quick start
 
 You need ngspice 45, Yosys with read_slang built in, KLayout with the IHP SG13G2 kit under
-`$PDK_ROOT`, `signoff` on your PATH, and Python 3 with the packages of `requirements.txt`.
+`$PDK_ROOT`, `signoff` on your PATH, and Python 3. Two commands cover the usual work, and each
+installs the Python packages of `requirements.txt` first.
 
 ```
-make setup     # Python packages
-make record    # build, then play the 2 us record at tt
+make record    # check the tools, build, then play the 2 us record at tt (about 5 CPU-minutes)
 make test      # unit tests of the project's own scripts
 ```
+
+`make record` stops with a message that names the missing tool if ngspice, Yosys, KLayout or
+`signoff` is not on your PATH, or if `$PDK_ROOT` holds no IHP SG13G2 kit.
 
 `make` alone synthesizes the decoder, draws the comparator bank (`build/layout/`) and writes the
 envelope records under `build/`. `make signoff` runs the whole sign-off of `signoff/ortdss.toml`.
@@ -148,28 +151,38 @@ means that every failure is on the pending list, which CI prints.
 CI (`.ci/run`) installs the Python packages, builds everything from source with `make`, runs
 `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
+Each whole-circuit bench (record, drop, quiescent) and each power-stage bench (step, mixed) prints
+every decoder output, well and level-shifter latch at the start of its measured transient, and
+`scripts/start_check.py` fails the run if one sits between its levels or disagrees with its input or
+with the band of ENV. A failed operating point therefore gives no figure. The power-up bench starts
+from zero supplies and takes no such check.
+
 ## CPU time
 
-User CPU of one ngspice run with one thread, read from the process table every 20 s during this landing's
-clean-clone CI run on 8 cores, where the runs shared the machine with each other.
+CPU-seconds of each ngspice run (one thread) in two clean-clone CI runs on 8 cores, before (commit
+9ea6175) and after (commit 3ec77cc) the benches were made to simulate only what they measure. The
+before run shared the machine with other simulations, so its figures read high by up to about a
+third. The causes, the changes and a figure-by-figure comparison are in the CPU time note
+(`doc/notes/cpu-time.md`).
 
-| Bench | What it runs | CPU at tt | Slowest corner |
-|---|---|---|---|
-| record | whole circuit, 3 us power-on, band holds, lead-in and the 2 us record | 856 s | 2552 s (ss_cold) |
-| drop | whole circuit, 3 us power-on, each band held 250 ns | 216 s | 636 s (ss_cold) |
-| quiescent | whole circuit, 3 us power-on, each band held 200 ns | 175 s | |
-| powerup | whole circuit, three runs of 110 us and the reset case | 1657 s | 1563 to 1633 s at the other corners |
-| threshold | extracted comparator bank, slow ramps through the thresholds | about 16 s a sample, 30 samples | |
-| step | power stage, three supply ramps, steps, jumps, staircase, ramps and mixed-tolerance holds | 487 s | 1074 s (ss_cold) |
-| comparator_cm | one comparator, common-mode sweep and delay ramps | a few seconds | |
+| Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | Total (min) |
+|---|---|---|---|---|---|---|
+| record | 488 / 282 | 489 / 277 | 1947 / 301 | 450 / 266 | 525 / 273 | 65.0 / 23.3 |
+| powerup | 944 / 230 | 934 / 221 | 981 / 237 | 939 / 209 | 970 / 230 | 79.4 / 18.8 |
+| step | 239 / 136 | 223 / 132 | 761 / 148 | 258 / 116 | 312 / 136 | 29.9 / 11.2 |
+| mixed | - / 29 | - / 28 | - / 32 | - / 26 | - / 30 | - / 2.4 |
+| drop | 122 / 47 | 117 / 50 | 476 / 56 | 113 / 46 | 142 / 51 | 16.2 / 4.2 |
+| quiescent | 92 / 45 | | | | | 1.5 / 0.8 |
+| threshold, 30 samples | 338 / 129 | | | | | 5.6 / 2.1 |
+| comparator_cm | 3 / 2 | 3 / 2 | 3 / 2 | 3 / 2 | 3 / 2 | 0.2 / 0.2 |
+| planted power-path fault (step before, mixed after) | 243 / 30 | 235 / 29 | 678 / 34 | 228 / 28 | 259 / 31 | 27.4 / 2.5 |
+| comparator_bank threshold, 30 samples | 290 / 127 | | 400 / 160 | 337 / 123 | | 17.1 / 6.8 |
+| all runs | | | | | | 242.3 / 72.2 |
 
-The planted power-path fault runs the step bench again at every corner. The comparator_bank
-configuration runs DRC, LVS and 90 threshold samples of the extracted bank (tt, ss_cold, ff_hot).
-
-A whole `.ci/run` on a clean clone of this landing, with an empty HOME, took 65 minutes of wall
-time on 8 cores. The runs of `signoff/ortdss.toml` add up to about 360 CPU-minutes (320 for the rows, 40 for the planted fault), more than three times the plan's 100, most
-of it in the five power-up runs and the five records. On a 2-core machine CI would take more than
-three hours.
+The CPU of each run was read from the process table once a second, and the sum agrees with the
+`time` command over the whole `.ci/run` to within 2%. The after run took 10.4 minutes of wall time
+on 8 cores (66 minutes before), its longest run was the record at ss_cold with 5.0 CPU-minutes, and
+its 72 CPU-minutes come to about 36 minutes of simulation on a 2-core machine (not run on one).
 
 ## Files
 
@@ -179,7 +192,7 @@ three hours.
 | `layout/` | KLayout script that draws the comparator bank, and its picture script |
 | `rtl/` | decoder in SystemVerilog |
 | `benches/` | ngspice testbenches; `fixture.inc` holds the rails, loads and ammeters |
-| `scripts/` | decoder synthesis, envelope generator, record and power-up measurements, crossings |
+| `scripts/` | decoder synthesis, envelope generator, record and power-up measurements, start check, crossings |
 | `tests/` | unit tests; `tests/cases/` holds the inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the corner-crossing configuration, outside CI |
