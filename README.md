@@ -191,7 +191,7 @@ its 72 CPU-minutes come to about 36 minutes of simulation on a 2-core machine (n
 | `circuits/` | one block a file, hand-written SPICE; `ortdss.sp` is the top level |
 | `layout/` | KLayout script that draws the comparator bank, and its picture script |
 | `rtl/` | decoder in SystemVerilog |
-| `benches/` | ngspice testbenches; `fixture.inc` holds the rails, loads and ammeters |
+| `benches/` | ngspice testbenches; `fixture.inc` holds the rails, loads and ammeters of the whole circuit, `stage.inc` those of the power-stage benches |
 | `scripts/` | decoder synthesis, envelope generator, record and power-up measurements, start check, crossings |
 | `tests/` | unit tests; `tests/cases/` holds the inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
