@@ -182,7 +182,9 @@ third. The causes, the changes and a figure-by-figure comparison are in the CPU 
 The CPU of each run was read from the process table once a second, and the sum agrees with the
 `time` command over the whole `.ci/run` to within 2%. The after run took 10.4 minutes of wall time
 on 8 cores (66 minutes before), its longest run was the record at ss_cold with 5.0 CPU-minutes, and
-its 72 CPU-minutes come to about 36 minutes of simulation on a 2-core machine (not run on one).
+its 72 CPU-minutes come to about 36 minutes of simulation on a 2-core machine (not run on one). A second
+clean-clone CI run, of commit 2fce140, which only moves the power-stage benches' fixture into one
+include, printed the same figures in 69.0 CPU-minutes and 9.9 minutes of wall time.
 
 ## Files
 
