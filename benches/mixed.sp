@@ -13,10 +13,6 @@ VABOVE3 ABOVE3_SRC 0 pwl(0n 0 100n 0 100.05n {vdd})
 VABOVE4 ABOVE4_SRC 0 {vdd}
 
 .save v(VR2) v(VR3) v(VR4) i(vam3) i(vam4)
-.save v(vdd) v(sel1) v(sel2) v(sel3) v(sel4) v(above2) v(above3) v(above4)
-.save v(vmax1) v(vmax2) v(vmax3) v(vmax4)
-.save v(selh1) v(selh2) v(selh3) v(selh4) v(selb1) v(selb2) v(selb3) v(selb4)
-.save v(aboveh2) v(aboveh3) v(aboveh4) v(aboveb2) v(aboveb3) v(aboveb4)
 .save @n.xpower.xbs3.xmc.nsg13_hv_pmos[ids] @n.xpower.xbs3.xmd.nsg13_hv_pmos[ids]
 .save @n.xpower.xbs4.xmc.nsg13_hv_pmos[ids] @n.xpower.xbs4.xmd.nsg13_hv_pmos[ids]
 
@@ -35,10 +31,7 @@ set nostepsizelimit
 tran 0.1n 95n
 
 * Print the start state of the hold
-foreach name vdd sel1 sel2 sel3 sel4 above2 above3 above4 vmax1 vmax2 vmax3 vmax4 selh1 selh2 selh3 selh4 selb1 selb2 selb3 selb4 aboveh2 aboveh3 aboveh4 aboveb2 aboveb3 aboveb4
-  let start = v($name)[0]
-  echo "start_{$name}_v = $&start"
-end
+.include $ROOT/benches/stage_start.inc
 
 * Read the ties of switch 4 and the VR4 pin late in the hold
 let ic4 = @n.xpower.xbs4.xmc.nsg13_hv_pmos[ids] * 1000
@@ -70,10 +63,7 @@ set nostepsizelimit
 resume
 
 * Print the start state of the hold
-foreach name vdd sel1 sel2 sel3 sel4 above2 above3 above4 vmax1 vmax2 vmax3 vmax4 selh1 selh2 selh3 selh4 selb1 selb2 selb3 selb4 aboveh2 aboveh3 aboveh4 aboveb2 aboveb3 aboveb4
-  let start = v($name)[0]
-  echo "start_{$name}_v = $&start"
-end
+.include $ROOT/benches/stage_start.inc
 
 * Read the ties of switch 3 and the VR3 pin late in the hold
 let ic3 = @n.xpower.xbs3.xmc.nsg13_hv_pmos[ids] * 1000

@@ -29,27 +29,13 @@ set num_threads=1
 save v(env_src) v(out) v(vr1) v(vr2) v(vr3) v(vr4) v(vdd) v(vref) v(ibias)
 + i(vam1) i(vam2) i(vam3) i(vam4) i(vamdd) i(vamref)
 + v(xdut.vmax1) v(xdut.vmax2) v(xdut.vmax3) v(xdut.vmax4)
-+ v(env) v(xdut.pg) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4)
-+ v(xdut.above2) v(xdut.above3) v(xdut.above4)
-+ v(xdut.selh1) v(xdut.selh2) v(xdut.selh3) v(xdut.selh4)
-+ v(xdut.selb1) v(xdut.selb2) v(xdut.selb3) v(xdut.selb4)
-+ v(xdut.aboveh2) v(xdut.aboveh3) v(xdut.aboveh4)
-+ v(xdut.aboveb2) v(xdut.aboveb3) v(xdut.aboveb4)
 
 * power-on operating point
 optran 0 0 0 5n 3u 1u
 tran 0.2n 2.5u 0 1n
 
 * print the start state
-foreach node vdd env
-  let start_value = v($node)[0]
-  echo start_{$node}_v = $&start_value
-end
-foreach node pg sel1 sel2 sel3 sel4 above2 above3 above4 vmax1 vmax2 vmax3 vmax4
-+ selh1 selh2 selh3 selh4 selb1 selb2 selb3 selb4 aboveh2 aboveh3 aboveh4 aboveb2 aboveb3 aboveb4
-  let start_value = v(xdut.$node)[0]
-  echo start_{$node}_v = $&start_value
-end
+.include $ROOT/benches/start.inc
 
 * waveforms for the record measurement
 let env = v(env_src)

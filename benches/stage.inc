@@ -58,3 +58,10 @@ XLSA4 ABOVE4 ABOVEH4 ABOVEB4 ABOVEC4 VMAX4 VDD 0 level_shifter
 XPOWER SELH1 SELH2 SELH3 SELH4 SELB1 SELB2 SELB3 SELB4 SELC1 SELC2 SELC3 SELC4
 + ABOVEH2 ABOVEH3 ABOVEH4 ABOVEB2 ABOVEB3 ABOVEB4 ABOVEC2 ABOVEC3 ABOVEC4
 + VMAX1 VMAX2 VMAX3 VMAX4 VR1P VR2P VR3P VR4P OUT 0 power_stage
+
+* Save the start state
+* The decks print it at t=0 of each transient through stage_start.inc, for the start check.
+.save v(vdd) v(sel1) v(sel2) v(sel3) v(sel4) v(above2) v(above3) v(above4)
+.save v(vmax1) v(vmax2) v(vmax3) v(vmax4)
+.save v(selh1) v(selh2) v(selh3) v(selh4) v(selb1) v(selb2) v(selb3) v(selb4)
+.save v(aboveh2) v(aboveh3) v(aboveh4) v(aboveb2) v(aboveb3) v(aboveb4)

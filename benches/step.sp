@@ -22,9 +22,6 @@ VABOVE4 ABOVE4_SRC 0 pwl(0n {vdd} 500n {vdd} 500.05n 0 600n 0 600.05n {vdd} 700n
 .save v(xpower.out1) v(xpower.out2) v(xpower.out3) v(xpower.out4)
 .save @n.xpower.xsw1.xm1.nsg13_hv_pmos[ids] @n.xpower.xsw2.xm1.nsg13_hv_pmos[ids]
 .save @n.xpower.xsw3.xm1.nsg13_hv_pmos[ids] @n.xpower.xsw4.xm1.nsg13_hv_pmos[ids]
-.save v(vdd) v(sel1) v(sel2) v(sel3) v(sel4) v(above2) v(above3) v(above4)
-.save v(selh1) v(selh2) v(selh3) v(selh4) v(selb1) v(selb2) v(selb3) v(selb4)
-.save v(aboveh2) v(aboveh3) v(aboveh4) v(aboveb2) v(aboveb3) v(aboveb4)
 
 .control
 set num_threads=1
@@ -63,10 +60,7 @@ while window lt 19
 end
 
 * Print the start state
-foreach name vdd sel1 sel2 sel3 sel4 above2 above3 above4 vmax1 vmax2 vmax3 vmax4 selh1 selh2 selh3 selh4 selb1 selb2 selb3 selb4 aboveh2 aboveh3 aboveh4 aboveb2 aboveb3 aboveb4
-  let start = v($name)[0]
-  echo "start_{$name}_v = $&start"
-end
+.include $ROOT/benches/stage_start.inc
 
 * Sign the switch currents, positive from the rail into OUT
 * PSP reports ids in its own source-to-drain sense, which follows the higher terminal,

@@ -35,3 +35,10 @@ Gbias 0 IBIAS BIASREF 0 10u
 Rpor VDDS POR 500k
 Cpor POR 0 1p
 Brst RST_S 0 V = {vdd} * max(0, min(1, 4 * v(POR) / {vdd} - 2))
+
+* Save the start state
+* The decks print it at t=0 of their transient through start.inc, for the start check.
+.save v(vdd) v(env) v(xdut.pg) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4)
++ v(xdut.above2) v(xdut.above3) v(xdut.above4) v(xdut.vmax1) v(xdut.vmax2) v(xdut.vmax3) v(xdut.vmax4)
++ v(xdut.selh1) v(xdut.selh2) v(xdut.selh3) v(xdut.selh4) v(xdut.selb1) v(xdut.selb2) v(xdut.selb3) v(xdut.selb4)
++ v(xdut.aboveh2) v(xdut.aboveh3) v(xdut.aboveh4) v(xdut.aboveb2) v(xdut.aboveb3) v(xdut.aboveb4)

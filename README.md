@@ -152,7 +152,8 @@ CI (`.ci/run`) installs the Python packages, builds everything from source with 
 `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 Each whole-circuit bench (record, drop, quiescent) and each power-stage bench (step, mixed) prints
-every decoder output, well and level-shifter latch at the start of its measured transient, and
+every decoder output, well and level-shifter latch at the start of its measured transient
+(`benches/start.inc` and `benches/stage_start.inc`), and
 `scripts/start_check.py` fails the run if one sits between its levels or disagrees with its input or
 with the band of ENV. A failed operating point therefore gives no figure. The power-up bench starts
 from zero supplies and takes no such check.
