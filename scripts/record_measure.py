@@ -41,6 +41,7 @@ class RequiredStep:
     accepted: tuple
     size: int
     taken_after: tuple = ()
+    threshold_time: float = math.nan
 
 
 @dataclass
@@ -101,7 +102,7 @@ def read_record(path, names=COLUMNS):
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: NaN or infinite values")
     columns = {name: data[:, header.index(name)] for name in names}
-    if np.any(np.diff(columns["time"]) < 0):
+    if "time" in columns and np.any(np.diff(columns["time"]) < 0):
         raise RecordError(f"{path}: time is not increasing")
     return columns
 
@@ -129,6 +130,28 @@ def pwl_crossings(time, value, up, down):
             events.append((time[i] + (down - v0) / (v1 - v0) * (time[i + 1] - time[i]), -1))
             state = False
     return int(value[0] > midpoint), events
+
+
+def threshold_crossings(time, value, level, rising):
+    """Times at which a PWL signal crosses a level in one direction."""
+    v0, v1 = value[:-1], value[1:]
+    if rising:
+        index = np.nonzero((v0 < level) & (v1 >= level))[0]
+    else:
+        index = np.nonzero((v0 > level) & (v1 <= level))[0]
+    fraction = (level - v0[index]) / (v1[index] - v0[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def threshold_time(time, value, comparator, rising, before):
+    """Last crossing of a comparator's threshold in one direction at or before a time."""
+    level = schedule.THRESHOLDS_V[comparator - 1]
+    times = threshold_crossings(time, value, level, rising)
+    times = times[times <= before]
+    if times.size == 0:
+        raise RecordError(f"ENV crosses {level:.2f} V {'up' if rising else 'down'} nowhere before "
+                          f"{before / NS:.2f} ns")
+    return float(times[-1])
 
 
 def excursion(time, value, start, end, rising):
@@ -216,7 +239,11 @@ def expected_steps(time, env, start=None):
         accepted |= {reached[id(c)] for c in nearby}
         accepted = sorted(value for value in accepted if 0 <= value <= top)
         taken_after = tuple(c.time for c in nearby if c.time > when)
-        required.append(RequiredStep(when, cluster[0].time, level, tuple(accepted), net, taken_after))
+
+        # Time settling from the threshold of the last crossing comparator
+        last = cluster[-1]
+        reference = threshold_time(time, env, last.comparator, last.delta > 0, when)
+        required.append(RequiredStep(when, cluster[0].time, level, tuple(accepted), net, taken_after, reference))
     return Expected(crossings, required, initial_level, middles)
 
 
@@ -309,6 +336,20 @@ def sequence_errors(expected, measured, judge_start, data_end):
     return missed, extra
 
 
+def settle_time(time, out, target, start, bound):
+    """Time from start until the output stays within the band of a target up to bound."""
+    inside = (time >= start) & (time <= bound)
+    t = np.concatenate(([start], time[inside], [bound]))
+    v = np.interp(t, time, out)
+    outside = np.abs(v - target) > schedule.LEVEL_BAND_V
+    if not outside.any():
+        return 0.0
+    if outside[-1]:
+        return bound - start
+    last = int(np.nonzero(outside)[0][-1])
+    return band_edge(t[last], v[last], t[last + 1], v[last + 1], target) - start
+
+
 def settling_times(time, out, levels, expected, measured, start, end):
     """Settling of every required step whose crossing lies in the span."""
     match = schedule.MATCH_NS * NS
@@ -322,18 +363,7 @@ def settling_times(time, out, levels, expected, measured, start, end):
         # Read on past an optional excursion that the step may take
         later = crossing_times[(crossing_times > step.time) & ~np.isin(crossing_times, step.taken_after)]
         bound = min(later[0] if later.size else time[-1], time[-1])
-        inside = (time >= step.time) & (time <= bound)
-        t = np.concatenate(([step.time], time[inside], [bound]))
-        v = np.interp(t, time, out)
-        outside = np.abs(v - target) > schedule.LEVEL_BAND_V
-        if not outside.any():
-            settle = 0.0
-        elif outside[-1]:
-            settle = bound - step.time
-        else:
-            last = int(np.nonzero(outside)[0][-1])
-            settle = band_edge(t[last], v[last], t[last + 1], v[last + 1], target) - step.time
-        results.append((step, settle))
+        results.append((step, settle_time(time, out, target, step.threshold_time, bound)))
     return results
 
 

@@ -57,8 +57,9 @@ def test_clean_staircase_figures():
     assert result["required_steps"] == 11
     assert result["optional_steps"] == 1
 
-    # Step at 1600 ns: 0.805 V is crossed at 1601.1 ns, the output is within 50 mV of 2.4 V at 1623.125 ns
-    assert result["settle_ns"] == pytest.approx(22.025, abs=0.02)
+    # Step at 1600 ns: 0.80 V is crossed at 1601.0 ns, the output is within 50 mV of 2.4 V at 1623.125 ns.
+    # The 0.805 V trip follows at 1601.1 ns, so settling reads 0.1 ns more than from the trip (22.025 ns).
+    assert result["settle_ns"] == pytest.approx(22.125, abs=0.02)
     assert result["dip_mv"] == pytest.approx(150.0, abs=0.5)
     assert result["efficiency_pct"] == pytest.approx(90.0, abs=1e-6)
     assert result["forward_bias_mv"] == pytest.approx(0.0, abs=1e-9)
@@ -70,7 +71,9 @@ def test_worst_is_picked_in_both_orders(order):
     ramps = {first: 15.0, last: 10.0}
     dips = {850.0: 0.150, 1750.0: 0.090} if order == "big first" else {850.0: 0.090, 1750.0: 0.150}
     result = figures(record(base_env(), base_output(ramps=ramps, dips=dips)))
-    assert result["settle_ns"] == pytest.approx(22.025, abs=0.02)
+
+    # Timed from the 0.80 V threshold, 0.1 ns before the trip
+    assert result["settle_ns"] == pytest.approx(22.125, abs=0.02)
     assert result["dip_mv"] == pytest.approx(150.0, abs=0.5)
 
 
@@ -83,8 +86,8 @@ def test_unsettled_step_reads_until_the_next_crossing():
         output.points += [(edge, output.points[-1][1]), (edge + 5.0, LEVELS[level])]
     result = figures(record(base_env(), output))
 
-    # Crossings at 1601.1 ns and 1750.917 ns
-    assert result["settle_ns"] == pytest.approx(149.817, abs=0.01)
+    # Threshold at 1601.0 ns, next trip crossing at 1750.917 ns (149.817 ns from the 1601.1 ns trip)
+    assert result["settle_ns"] == pytest.approx(149.917, abs=0.01)
     assert result["sequence_errors"] == 1
 
 
@@ -270,31 +273,118 @@ def test_overshoot_settles_on_the_further_level(direction):
                                 start * NS, (start + 10.0) * NS)
     assert len(settles) == 1
 
-    # The output enters the band of the further level 3 ns after the move starts at start + 10 ns
+    # The output enters the band of the further level 3 ns after the move starts at start + 10 ns.
+    # Settling counts from the 0.80 V threshold of the last required comparator, not from its trip.
     entered = 10.0 + 3.0 * (1 - 0.05 / abs(LEVELS[further] - LEVELS[3 if direction == "down" else 0]))
-    crossed = settles[0][0].time / NS - start
+    _, peak = {"down": (0.97, 0.684), "up": (0.60, 0.916)}[direction]
+    low = 0.97 if direction == "down" else 0.60
+    crossed = crossing(0.0, low, 4.0, peak, 0.80)
+    assert settles[0][0].threshold_time / NS - start == pytest.approx(crossed, abs=1e-6)
     assert settles[0][1] / NS == pytest.approx(entered - crossed, abs=0.02)
 
 
-# Slow crossing
+# Slow crossings
 
-def test_half_mv_per_ns_crossing_is_timed_from_the_trip():
-    env = base_env([(1300.0, 0.75), (1302.0, 0.60), (1408.0, 0.60), (1410.0, 0.68), (1510.0, 0.73),
-                    (1512.0, 0.75)])
-    output = base_output(skip=(1450.0,))
-    points = [p for p in output.points if p[0] < 1450.0]
+def slow_env(rise=None, fall=None):
+    """Base envelope with the 1 to 0 step at 1300 ns and the 0 to 1 step at 1450 ns made slow ramps."""
+    points = [(1300.0, 0.75)]
+    if fall:
+        points += [(1302.0, 0.72), (1302.0 + 50.0 / fall, 0.67), (1304.0 + 50.0 / fall, 0.60)]
+    else:
+        points += [(1302.0, 0.60)]
+    if rise:
+        points += [(1408.0, 0.60), (1410.0, 0.68), (1410.0 + 50.0 / rise, 0.73), (1412.0 + 50.0 / rise, 0.75)]
+    else:
+        points += [(1450.0, 0.60), (1452.0, 0.75)]
+    return base_env(points + [(1512.0, 0.75)])
+
+
+def slow_output(moves):
+    """Output that moves over 10 ns at the given times and follows the base staircase elsewhere."""
     output = Output(0)
-    output.points = points
-    output.level = 0
-    entered = output.move(1470.0, 1, ramp=10.0)
-    for index, level in enumerate(BASE_LEVELS[8:], start=8):
-        output.move(400.0 + 150.0 * index + DELAY, level)
+    for band in range(1, 4):
+        output.move(band * 100.0 + DELAY, band)
+    entered = {}
+    for index, level in enumerate(BASE_LEVELS):
+        edge = 400.0 + 150.0 * index
+        if edge in moves:
+            entered[edge] = output.move(moves[edge], level, ramp=10.0)
+        else:
+            output.move(edge + DELAY, level)
+    return output, entered
 
-    # The 0.705 V up-trip is reached at 1460 ns; the down-trip would give 1440 ns
-    assert entered == pytest.approx(1478.333, abs=1e-3)
-    result = figures(record(env, output))
+
+def slow_steps(columns):
+    expected = rm.expected_steps(columns["time"], columns["env"], 80e-9)
+    return [s for s in expected.required if 1300e-9 <= s.time <= 1600e-9]
+
+
+def test_half_mv_per_ns_crossing_is_timed_from_the_threshold():
+    output, entered = slow_output({1450.0: 1470.0})
+    columns = record(slow_env(rise=0.5), output)
+
+    # 0.70 V is reached at 1450 ns and the 0.705 V trip at 1460 ns; the trip alone would give 18.333 ns
+    assert entered[1450.0] == pytest.approx(1478.333, abs=1e-3)
+    result = figures(columns)
     assert result["sequence_errors"] == 0
-    assert result["settle_ns"] == pytest.approx(18.333, abs=0.02)
+    assert result["settle_ns"] == pytest.approx(28.333, abs=0.02)
+
+
+@pytest.mark.parametrize("slope", [1.0, 0.5])
+@pytest.mark.parametrize("direction", ["up", "down"])
+def test_threshold_leads_the_trip_by_5_mv_of_ramp(direction, slope):
+    # The trip lies 25 mV into each ramp and the threshold 20 mV; the output moves 10 ns after the trip
+    if direction == "up":
+        edge, trip, threshold = 1450.0, 1410.0 + 25.0 / slope, 1410.0 + 20.0 / slope
+        columns_env = slow_env(rise=slope)
+    else:
+        edge, trip, threshold = 1300.0, 1302.0 + 25.0 / slope, 1302.0 + 20.0 / slope
+        columns_env = slow_env(fall=slope)
+    output, entered = slow_output({edge: trip + 10.0})
+    columns = record(columns_env, output)
+    step = [s for s in slow_steps(columns) if abs(s.time / NS - trip) < 1.0]
+    assert len(step) == 1
+    assert step[0].time / NS == pytest.approx(trip, abs=1e-6)
+    assert step[0].threshold_time / NS == pytest.approx(threshold, abs=1e-6)
+
+    # 5 ns at 1 mV/ns and 10 ns at 0.5 mV/ns before the trip
+    assert (step[0].time - step[0].threshold_time) / NS == pytest.approx(5.0 / slope, abs=1e-6)
+    result = figures(columns)
+    assert result["sequence_errors"] == 0
+    assert result["settle_ns"] == pytest.approx(18.333 + 5.0 / slope, abs=0.02)
+    assert result["settle_ns"] == pytest.approx(entered[edge] - threshold, abs=0.02)
+
+
+def test_threshold_is_the_last_crossing_before_the_trip():
+    # ENV passes 0.70 V up at 1430 ns, back down at 1434 ns and up again at 1438 ns, then reaches the trip at 1443 ns
+    env = base_env([(1300.0, 0.75), (1302.0, 0.60), (1408.0, 0.60), (1410.0, 0.68), (1432.0, 0.702),
+                    (1436.0, 0.698), (1468.0, 0.73), (1470.0, 0.75), (1512.0, 0.75)])
+    output, entered = slow_output({1450.0: 1453.0})
+    columns = record(env, output)
+    step = [s for s in slow_steps(columns) if s.level == 1]
+    assert len(step) == 1
+    assert step[0].time / NS == pytest.approx(1443.0, abs=1e-6)
+    assert step[0].threshold_time / NS == pytest.approx(1438.0, abs=1e-6)
+    result = figures(columns)
+    assert result["settle_ns"] == pytest.approx(entered[1450.0] - 1438.0, abs=0.02)
+
+
+@pytest.mark.parametrize("order", ["slow fall", "slow rise"])
+def test_worst_threshold_lead_is_picked_in_both_orders(order):
+    # One step at 0.5 mV/ns and one at 1 mV/ns, each with its output 10 ns after its trip
+    fall, rise = (0.5, 1.0) if order == "slow fall" else (1.0, 0.5)
+    moves = {1300.0: 1302.0 + 25.0 / fall + 10.0, 1450.0: 1410.0 + 25.0 / rise + 10.0}
+    output, _ = slow_output(moves)
+    result = figures(record(slow_env(rise=rise, fall=fall), output))
+    assert result["sequence_errors"] == 0
+    assert result["settle_ns"] == pytest.approx(28.333, abs=0.02)
+
+
+def test_threshold_without_a_crossing_fails():
+    time = np.array([0.0, 10.0, 20.0]) * NS
+    env = np.array([0.60, 0.60, 0.75])
+    with pytest.raises(rm.RecordError, match="crosses 0.90 V up nowhere"):
+        rm.threshold_time(time, env, 3, True, 20 * NS)
 
 
 # Energy
