@@ -155,18 +155,10 @@ def write_pwl(path, points, title):
     path.write_text("\n".join(lines) + "\n")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the 16-QAM OFDM envelope records.")
-    parser.add_argument("--out", required=True, help="output folder")
-    parser.add_argument("--seed", type=int, default=SEED)
-    args = parser.parse_args(argv)
-
-    def log(text):
-        print(f"envelope: {text}", flush=True)
-
-    # Build and clip one symbol
-    rng = np.random.default_rng(args.seed)
-    log(f"seed {args.seed}, {SUBCARRIERS} subcarriers, FFT size {FFT_SIZE} at {SAMPLE_RATE_HZ / 1e6:.2f} MS/s")
+def envelope(seed, log):
+    """Sample times and volts of one clipped 16-QAM OFDM symbol, scaled to the envelope range."""
+    rng = np.random.default_rng(seed)
+    log(f"seed {seed}, {SUBCARRIERS} subcarriers, FFT size {FFT_SIZE} at {SAMPLE_RATE_HZ / 1e6:.2f} MS/s")
     symbol = ofdm_symbol(rng)
     log(f"raw PAPR {papr_db(symbol):.3f} dB")
     clipped, level = clip_and_filter(symbol, schedule.PAPR_DB, log)
@@ -176,6 +168,20 @@ def main(argv=None):
     volts = schedule.ENV_ZERO_V + (schedule.ENV_CLIP_V - schedule.ENV_ZERO_V) * np.abs(clipped) / level
     signal_time = np.arange(FFT_SIZE) / SAMPLE_RATE_HZ
     log(f"envelope {volts.min():.4f} to {volts.max():.4f} V, mean {volts.mean():.4f} V")
+    return signal_time, volts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the 16-QAM OFDM envelope records.")
+    parser.add_argument("--out", required=True, help="output folder")
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--only-2us", metavar="NAME", help="write the 2 us record alone, as NAME")
+    args = parser.parse_args(argv)
+
+    def log(text):
+        print(f"envelope: {text}", flush=True)
+
+    signal_time, volts = envelope(args.seed, log)
 
     # Place the windows
     index = choose_start(signal_time, volts, log)
@@ -183,7 +189,10 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     command = "python3 scripts/envelope.py " + " ".join(argv if argv is not None else sys.argv[1:])
-    for name, window in (("record_2us.inc", schedule.WINDOW_NS), ("record_20us.inc", schedule.MODEL_WINDOW_NS)):
+    records = (("record_2us.inc", schedule.WINDOW_NS), ("record_20us.inc", schedule.MODEL_WINDOW_NS))
+    if args.only_2us:
+        records = ((args.only_2us, schedule.WINDOW_NS),)
+    for name, window in records:
         points = deck_points(signal_time, volts, start, window * NS)
         required, expected = window_quality(points, window * NS)
         window_start = schedule.WINDOW_START_NS * NS
