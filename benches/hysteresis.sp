@@ -36,16 +36,25 @@ Xload2 y2 t2 vdd 0 sg13g2_inv_1
 Xload3 y3 t3 vdd 0 sg13g2_inv_1
 Xload4 y4 pg vdd 0 sg13g2_inv_1
 
-* no fresh solve inside the sweep
-* A point that fails its Newton iterations would be solved again from scratch, which can
-* flip a latch without a word. With no operating-point fallback the sweep stops there
-* instead, and the measurement refuses the short sweep.
-.options noopiter gminsteps=0 srcsteps=0 itl2=200
+* Newton limit
+* Newton needs more than 200 iterations to jump a comparator's fold at ss_hot.
+.options itl2=1000
 
 .save v(index) v(env) v(vdd) v(t1) v(t2) v(t3)
 
 .control
 set num_threads=1
+
+* fresh solves of the first point only
+* A point that fails its Newton iterations is solved again from scratch by gmin and source
+* stepping, which can flip a latch without a word. The first point, 100 mV from every
+* threshold, needs them at ss_cold. It is solved alone first, and the measurement refuses
+* the sweep if its log shows more of them than that. The transient operating point,
+* which ngspice 45 also tries by default, stays off.
+optran 1 1 1 0 1n 0
+echo hysteresis_first_point
+dc vindex 0 0 1
+echo hysteresis_sweep
 dc vindex 0 4220 1
 
 * sweep for the measurement

@@ -2,6 +2,7 @@
 # Static hysteresis measurement
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -21,9 +22,35 @@ FINE_STEP_V = 0.05e-3
 LOGIC_LOW = 0.1
 LOGIC_HIGH = 0.9
 
+# Run log markers and fresh-solve notes of ngspice
+FIRST_MARK = "hysteresis_first_point"
+SWEEP_MARK = "hysteresis_sweep"
+FRESH_SOLVE = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
+
 
 class SweepError(Exception):
     pass
+
+
+def fresh_solves(text):
+    """Fresh-solve notes in the run log for the first point alone and for the whole sweep."""
+    lines = [line.strip() for line in text.splitlines()]
+    if lines.count(FIRST_MARK) != 1 or lines.count(SWEEP_MARK) != 1:
+        raise SweepError(f"the run log needs one '{FIRST_MARK}' and one '{SWEEP_MARK}' line")
+    first, sweep = lines.index(FIRST_MARK), lines.index(SWEEP_MARK)
+    if sweep < first:
+        raise SweepError("the run log shows the sweep before its first point")
+    count = lambda part: sum(len(FRESH_SOLVE.findall(line)) for line in part)  # noqa: E731
+    return count(lines[first + 1:sweep]), count(lines[sweep + 1:])
+
+
+def check_log(text):
+    """Refuse a sweep in which a point after the first was solved again from scratch."""
+    alone, whole = fresh_solves(text)
+    if whole > alone:
+        raise SweepError(f"the sweep logs {whole} fresh-solve notes against {alone} for its first point "
+                         "alone, so a later point was solved from scratch")
+    return alone
 
 
 def half_supply_crossings(env, output, half):
@@ -95,7 +122,12 @@ def main():
     if not folder:
         print("hysteresis_measure: error: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    log = Path(folder) / "run.log"
     try:
+        if not log.is_file():
+            raise SweepError(f"{log} is missing")
+        notes = check_log(log.read_text(errors="replace"))
+        print(f"hysteresis_measure: {notes} fresh-solve notes, all from the first point", file=sys.stderr)
         columns = read_record(Path(folder) / "hysteresis.dat", COLUMNS)
         figures = measure(columns, log=lambda text: print(f"hysteresis_measure: {text}", file=sys.stderr))
     except (RecordError, SweepError) as error:

@@ -127,11 +127,45 @@ def test_bad_file_fails(name, message):
         hm.read_record(CASES / name, hm.COLUMNS)
 
 
+# Fresh solves in the run log
+
+def run_log(alone, sweep):
+    """Run log with the given fresh-solve notes after each marker."""
+    lines = ["Circuit: * run at ss, 1.08 v, -40 c", hm.FIRST_MARK, "Using SPARSE 1.3 as Direct Linear Solver"]
+    lines += ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"][:alone]
+    lines += ["No. of Data Rows : 1", hm.SWEEP_MARK]
+    lines += (["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"] * 2)[:sweep]
+    lines += ["No. of Data Rows : 4221"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("alone, sweep", [(0, 0), (2, 2)])
+def test_fresh_solves_of_the_first_point_pass(alone, sweep):
+    assert hm.check_log(run_log(alone, sweep)) == alone
+
+
+@pytest.mark.parametrize("alone, sweep", [(0, 2), (2, 4)])
+def test_fresh_solve_after_the_first_point_fails(alone, sweep):
+    with pytest.raises(hm.SweepError, match="a later point was solved from scratch"):
+        hm.check_log(run_log(alone, sweep))
+
+
+def test_source_stepping_and_transient_op_count_too():
+    text = run_log(0, 0).replace("No. of Data Rows : 4221", "Note: Starting source stepping\nNote: Transient op started")
+    assert hm.fresh_solves(text) == (0, 2)
+
+
+def test_log_without_markers_fails():
+    with pytest.raises(hm.SweepError, match="needs one"):
+        hm.check_log("Circuit: * run at tt\nNo. of Data Rows : 4221\n")
+
+
 # Command line
 
-def write(path, columns):
+def write(path, columns, log=None):
     data = np.column_stack([columns[name] for name in hm.COLUMNS])
     np.savetxt(path, data, header=" ".join(hm.COLUMNS), comments="", fmt="%.9e")
+    (path.parent / "run.log").write_text(run_log(0, 0) if log is None else log)
 
 
 def test_command_prints_every_figure(tmp_path):
@@ -152,8 +186,27 @@ def test_command_prints_nothing_for_a_stopped_sweep(tmp_path):
     assert result.stdout == ""
 
 
+def test_command_prints_nothing_after_a_fresh_solve(tmp_path):
+    write(tmp_path / "hysteresis.dat", sweep((0.7005,) * 3, (0.6995,) * 3), log=run_log(2, 4))
+    result = run_post("scripts/hysteresis_measure.py", tmp_path)
+    assert result.returncode == 1
+    assert "solved from scratch" in result.stderr
+    assert result.stdout == ""
+
+
 def test_command_fails_without_data(tmp_path):
+    (tmp_path / "run.log").write_text(run_log(0, 0))
     result = run_post("scripts/hysteresis_measure.py", tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
+    assert "not found" in result.stderr
     assert run_post("scripts/hysteresis_measure.py", None).returncode != 0
+
+
+def test_command_fails_without_log(tmp_path):
+    write(tmp_path / "hysteresis.dat", sweep((0.7005,) * 3, (0.6995,) * 3))
+    (tmp_path / "run.log").unlink()
+    result = run_post("scripts/hysteresis_measure.py", tmp_path)
+    assert result.returncode == 1
+    assert "run.log is missing" in result.stderr
+    assert result.stdout == ""
