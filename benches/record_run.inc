@@ -1,4 +1,4 @@
-* ortdss record run: time step pacer, transient and record file
+* ortdss record run
 
 * time step pacer
 * The worst forward bias of the lead-in jump moves with a comparator edge by tens of
