@@ -24,7 +24,10 @@ save v(env_src) v(out)
 
 * power-on operating point
 optran 0 0 0 5n 3u 1u
-tran 0.2n 1585n 0 1n
+
+* step at most 0.5 ns
+* With 1 ns steps the ff_cold run stopped with 'timestep too small' on the first up-step.
+tran 0.2n 1585n 0 0.5n
 
 * print the start state
 .include $ROOT/benches/start.inc
