@@ -1,0 +1,38 @@
+# Comparator hysteresis
+
+## Design
+
+Each comparator is an NMOS pair (16 um by 1 um) on a 60 uA tail, with PMOS diode loads whose gates sit one shift-device VSG below their drains, cross-coupled PMOS loads at 1.35 times the diodes, a mirror gain stage and an inverter. Every PMOS of the first stage and the gain stage has the minimum length of 0.13 um. The shift devices are 45 um wide and carry 1.5 uA, and there are no bypass capacitors across them. The static hysteresis is 1.5 to 3.4 mV over the corners on the extracted bank (hysteresis bench), about five to ten times the input noise of about 0.3 mV rms.
+
+Settling is timed from the moment ENV at its source crosses the threshold itself (0.70, 0.80 or 0.90 V), as the specification's settling row reads. A comparator with hysteresis trips only after ENV has passed the threshold by half its hysteresis, so that wait counts.
+
+## Failure: no regeneration
+
+With the 20 um shift devices of the pair-headroom fix (comparator headroom note), the loads sat so close to triode that their output conductance cancelled most of the cross-coupled gain. The cross-coupled devices at 1.375 times the diodes no longer gave a loop gain above one. Slow DC sweeps of the extracted bank read 0.0 to 0.4 mV of static hysteresis over the corners, below the input noise, and the comparator behaved as a linear amplifier that waits for its overdrive to grow.
+
+The record measurement timed settling from the designed trip levels (threshold plus or minus 5 mV), which assume 10 mV of hysteresis, so about 5 ns at 1 mV/ns went uncounted. Timed from the threshold, the committed record settled in 30.46 ns at ss_hot, the second record (seed 21, ENV up through 0.90 V at 1.05 mV/ns) in 30.77 ns, and the ramp bench in up to 34.52 ns. The hysteresis bench and the timing from the threshold now show this at every corner.
+
+## Attempts
+
+A larger cross-coupled ratio alone gives hysteresis but slows every trip. On the schematic comparator at ss_hot, ratios of 1.625, 1.75 and 2 gave 5.7, 8.8 and 15 mV and rising delays of 19.4, 22.9 and 29.6 ns from the threshold on a 0.5 mV/ns ramp, against 12.5 ns with no hysteresis. The wait for half the hysteresis adds to a lag that does not shrink, because near the fold of its loop the first stage integrates the pair current on the loop nodes. Those nodes carry about 45 fF of wiring each once extracted, beside the load gates. The cure is less capacitance for the current. Shorter loads cut the gate share, more tail current raises gm against the fixed wiring, and the 1 pF bypass capacitors went, since their risers to the passive band added more wiring than they saved.
+
+These private runs of the extracted bank with a ramp deck (ENV through 0.90 V at 1 and 0.5 mV/ns, delay from the ENV source crossing to T3 at half supply, ss_hot) and slow DC sweeps compare the changes. The threshold error is 3 sigma of the 30 samples of `signoff sim signoff/ortdss.toml threshold --corner tt`.
+
+| Tail, load L, cross ratio | Rise, 1 mV/ns | Fall, 1 mV/ns | Rise, 0.5 mV/ns | Fall, 0.5 mV/ns | Hysteresis, ss_hot | Hysteresis, ff_cold | Threshold error, tt |
+|---|---|---|---|---|---|---|---|
+| 20 uA, 0.35 um, 1.375 with 1 pF (before) | 15.4 ns | 19.5 ns | 19.0 ns | 26.1 ns | 0.25 to 0.4 mV | 0 | -7.5 mV |
+| 20 uA, 0.13 um, 1.56 with 0.5 pF | 15.4 ns | 19.5 ns | 20.4 ns | 27.0 ns | 3.8 to 4.4 mV | | -10.9 mV |
+| 40 uA, 0.13 um, 1.4 | 13.8 ns | 17.6 ns | 18.7 ns | 24.9 ns | 4.6 to 5.6 mV | 3.1 to 3.4 mV | -11.9 mV |
+| 40 uA, 0.13 um, 1.4 with 0.5 pF | 14.0 ns | 17.6 ns | 19.1 ns | 25.1 ns | 4.6 to 5.6 mV | | |
+| 40 uA, 0.13 um, 1.35 | 12.3 ns | 16.4 ns | 15.8 ns | 22.5 ns | 2.2 to 3.1 mV | 1.5 to 1.8 mV | -12.1 mV |
+| 40 uA, 0.15 um, 1.35 | 13.9 ns | 17.8 ns | 18.1 ns | 24.6 ns | 3.0 to 3.9 mV | 1.8 to 2.2 mV | -9.2 mV |
+| 40 uA, 0.18 um, 1.4 | 17.0 ns | 20.5 ns | 23.4 ns | 29.3 ns | 6.7 to 7.6 mV | 3.9 to 4.2 mV | -8.2 mV |
+| 40 uA, 0.18 um, 1.33 | 14.9 ns | 18.8 ns | 19.6 ns | 25.9 ns | 3.3 to 4.1 mV | 1.8 to 2.1 mV | -8.4 mV |
+| 60 uA, 0.13 um, 1.4 | 13.4 ns | 17.1 ns | 18.4 ns | 24.5 ns | 5.4 to 6.1 mV | 3.4 to 3.6 mV | |
+| 60 uA, 0.13 um, 1.35 (kept) | 11.7 ns | 15.7 ns | 15.3 ns | 21.9 ns | 2.7 to 3.4 mV | 1.6 to 1.8 mV | -10.2 mV |
+
+Two other loops were tried on the schematic comparator and left out. A preamplifier with rppd loads ahead of the latch stage left its pair in triode at ss_hot (-67 mV of margin) and was no faster (13.8 ns at 5.4 mV of hysteresis). Hysteresis by output-switched currents in the gain stage, with a first stage below its regeneration point, gave midpoint errors of -1.6 to -28 mV and at most 1.7 mV of hysteresis.
+
+## Result
+
+The kept comparator needs the 60 uA tail, and minimum-length loads cost matching, so the threshold error grows from -8.5 to -11.9 mV (comparator_bank configuration, worst corner). The quiescent power at tt grows from 0.164 to 0.418 mW, most of it in band 3, where every comparator output is high and its gain stage copies the full load current. The pair margin at ss_hot falls from 21.7 to 8.0 mV.
