@@ -38,6 +38,8 @@ The wiring figure is the sum over every net, most of it on VSS (1.4 pF). The com
 
 ## Extracted bank in simulation
 
+The figures of this section and the next were run with the earlier 20 uA comparator and its 1 pF shift capacitors. The README gives the present ones, and the comparator hysteresis note the present comparator's delays on the extracted bank.
+
 The threshold bench of signoff/comparator_bank.toml simulates the extracted bank alone, with 30 fixed-seed mismatch samples at each corner (`signoff sim signoff/comparator_bank.toml threshold --corner CORNER`). The error is 3 sigma about the mean at the hysteresis midpoint, against 15 mV.
 
 | Corner | 0.70 V comparator | 0.80 V comparator | 0.90 V comparator |
@@ -88,6 +90,8 @@ The first drawing that passed DRC and LVS had six bands (capacitors, thick-oxide
 The LVS failure was in the script. It reordered the ladder's resistors into their interleaved order and kept only the resistors of the ladder block, so its three capacitors were dropped. LVS reported "cap_cmim: 14 in the layout, 17 in the schematic" with VSS lacking three bottom plates. The reordering now keeps every other device of the block.
 
 ## Comparator loop wiring
+
+The present comparator has no shift capacitors (comparator hysteresis note). The runs below belong to the earlier one.
 
 The extracted comparators are slowed mostly by wiring on the four loop nodes of each comparator (LEFT, RIGHT, GATEL and GATER), which load the 1 pF shift capacitors and the load gates. The first compact drawing put the capacitors in the passive band with their pins 64 um from the channel, and the record bench at tt then settled in 23.5 ns against 19.3 ns for the six-band drawing. These private runs of the bank alone located the cause. ENV crosses each threshold at 0.5 mV/ns at tt, and the delay is taken from the designed trip level to a full logic edge of the 0.70 V comparator.
 
