@@ -15,7 +15,7 @@ XM4 RIGHT GATER VDD VDD sg13_lv_pmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.
 * cross-coupled loads
 * The loads sit close to triode, so the loop gain crosses one near 1.3 times the diode, and
 * the static hysteresis rises steeply with the ratio (about 5 mV per 0.1). Size both together.
-XM5 LEFT GATER VDD VDD sg13_lv_pmos w=12.16u l=0.13u ng=4 as=3.222p ad=2.31p ps=20.36u pd=13.68u $ 1.35 times the diode, 1.5 to 3.3 mV of static hysteresis over the corners
+XM5 LEFT GATER VDD VDD sg13_lv_pmos w=12.16u l=0.13u ng=4 as=3.222p ad=2.31p ps=20.36u pd=13.68u $ 1.35 times the diode, 1.5 to 3.4 mV of static hysteresis over the corners
 XM6 RIGHT GATEL VDD VDD sg13_lv_pmos w=12.16u l=0.13u ng=4 as=3.222p ad=2.31p ps=20.36u pd=13.68u $ same as XM5
 
 * level shift
@@ -27,7 +27,7 @@ XM8 GATER NBIAS VSS VSS sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u p
 
 * gain stage
 XM9 MIRROR GATEL VDD VDD sg13_lv_pmos w=2.82u l=0.13u ng=2 as=0.9588p ad=0.5358p ps=7u pd=3.58u $ a third of the diode load, to spare current and gate load
-XM10 MIRROR MIRROR VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ three times the first cut, for the tripled current
+XM10 MIRROR MIRROR VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ for the 60 uA tail, small for a low node capacitance
 XM11 STAGE GATER VDD VDD sg13_lv_pmos w=2.82u l=0.13u ng=2 as=0.9588p ad=0.5358p ps=7u pd=3.58u $ same as XM9
 XM12 STAGE MIRROR VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same as XM10
 
