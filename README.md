@@ -37,6 +37,7 @@ Every figure below comes from `signoff run signoff/ortdss.toml` in the clean-clo
 The comparator bank is the extracted layout in every whole-circuit bench (record, record_second,
 ramp, drop, quiescent, powerup, threshold) and in the hysteresis bench. The power stage (drivers, body selectors, switches) is the schematic with
 estimated wire loads, and the step, mixed and comparator_cm benches simulate schematic blocks alone. The model does not exist yet.
+The clean-clone CI run of commit 7b9ed82 printed the same figures.
 Every row not met is listed with its reason in `signoff/pending`, which CI prints.
 
 | Row | Specification | At tt | Worst corner | Netlist | Status |
@@ -186,32 +187,36 @@ from zero supplies and takes no such check.
 
 ## CPU time
 
-CPU-seconds of each ngspice run (one thread) in two clean-clone CI runs on 8 cores, before (commit
-9ea6175) and after (commit 3ec77cc) the benches were made to simulate only what they measure. The
-before run shared the machine with other simulations, so its figures read high by up to about a
-third. The causes, the changes and a figure-by-figure comparison are in the CPU time note
-(`doc/notes/cpu-time.md`).
+CPU-seconds of each ngspice run (one thread) in two clean-clone CI runs on 8 cores, of commit 3ec77cc
+and of commit 7b9ed82, which adds the second record, the ramp and the hysteresis benches and the
+60 uA comparators. The CPU of each run was read from the process table once a second. The second
+run had a slower machine: a lone mixed bench at tt took 62 s there against 29 s under full load in
+the first, and the benches that the change leaves alone (step, mixed, powerup, drop) took 2.6 times
+their first-run CPU in all. The record took 2.5 times as long, so the new comparators cost it no
+CPU.
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | Total (min) |
 |---|---|---|---|---|---|---|
-| record | 488 / 282 | 489 / 277 | 1947 / 301 | 450 / 266 | 525 / 273 | 65.0 / 23.3 |
-| powerup | 944 / 230 | 934 / 221 | 981 / 237 | 939 / 209 | 970 / 230 | 79.4 / 18.8 |
-| step | 239 / 136 | 223 / 132 | 761 / 148 | 258 / 116 | 312 / 136 | 29.9 / 11.2 |
-| mixed | - / 29 | - / 28 | - / 32 | - / 26 | - / 30 | - / 2.4 |
-| drop | 122 / 47 | 117 / 50 | 476 / 56 | 113 / 46 | 142 / 51 | 16.2 / 4.2 |
-| quiescent | 92 / 45 | | | | | 1.5 / 0.8 |
-| threshold, 30 samples | 338 / 129 | | | | | 5.6 / 2.1 |
-| comparator_cm | 3 / 2 | 3 / 2 | 3 / 2 | 3 / 2 | 3 / 2 | 0.2 / 0.2 |
-| planted power-path fault (step before, mixed after) | 243 / 30 | 235 / 29 | 678 / 34 | 228 / 28 | 259 / 31 | 27.4 / 2.5 |
-| comparator_bank threshold, 30 samples | 290 / 127 | | 400 / 160 | 337 / 123 | | 17.1 / 6.8 |
-| all runs | | | | | | 242.3 / 72.2 |
+| record | 282 / 724 | 277 / 682 | 301 / 762 | 266 / 634 | 273 / 758 | 23.3 / 59.3 |
+| record_second | | - / 610 | | | | - / 10.2 |
+| ramp | - / 261 | - / 250 | - / 274 | - / 229 | - / 267 | - / 21.4 |
+| hysteresis | - / 32 | - / 32 | - / 76 | - / 33 | - / 32 | - / 3.4 |
+| powerup | 230 / 592 | 221 / 547 | 237 / 607 | 209 / 558 | 230 / 600 | 18.8 / 48.4 |
+| step | 136 / 342 | 132 / 317 | 148 / 373 | 116 / 325 | 136 / 372 | 11.2 / 28.8 |
+| mixed | 29 / 80 | 28 / 87 | 32 / 90 | 26 / 68 | 30 / 84 | 2.4 / 6.8 |
+| drop | 47 / 103 | 50 / 105 | 56 / 133 | 46 / 106 | 51 / 124 | 4.2 / 9.5 |
+| quiescent | 45 / 128 | | | | | 0.8 / 2.1 |
+| threshold, 30 samples | 129 / 447 | | | | | 2.1 / 7.5 |
+| comparator_cm | 2 / 6 | 2 / 4 | 2 / 6 | 2 / 5 | 2 / 5 | 0.2 / 0.4 |
+| planted power-path fault (mixed) | | | | | | 2.5 / 5.3 |
+| comparator_bank threshold, 30 samples | 127 / 408 | | 160 / 485 | 123 / 365 | | 6.8 / 21.0 |
+| all runs | | | | | | 72.2 / 224.1 |
 
-The CPU of each run was read from the process table once a second, and the sum agrees with the
-`time` command over the whole `.ci/run` to within 2%. The after run took 10.4 minutes of wall time
-on 8 cores (66 minutes before), its longest run was the record at ss_cold with 5.0 CPU-minutes, and
-its 72 CPU-minutes come to about 36 minutes of simulation on a 2-core machine (not run on one). A second
-clean-clone CI run, of commit 2fce140, which only moves the power-stage benches' fixture into one
-include, printed the same figures in 69.0 CPU-minutes and 9.9 minutes of wall time.
+The second run took 34.6 minutes of wall time on 8 cores, and its longest run was the record at
+ss_cold with 12.7 CPU-minutes. Its 224 CPU-minutes come to about 112 minutes of simulation on a
+2-core machine of the same speed, and to about 88 CPU-minutes at the speed of the first run (not
+run on either). The earlier figures and the causes of the cuts are in the CPU time note
+(`doc/notes/cpu-time.md`).
 
 ## Files
 
