@@ -45,19 +45,21 @@ Every row not met is listed with its reason in `signoff/pending`, which CI print
 | function_typical | 0 missed or extra steps on the 2 us record at tt | 0 (16 required, 3 optional) | | extracted bank | met |
 | function | 0 at every corner | 0 | 0 at every corner | extracted bank | met |
 | drop | at most 100 mV, worst rail | 53.8 mV | 68.5 mV (ss_hot) | extracted bank | met |
-| settling | at most 30 ns, from the threshold crossing | 22.1 ns | 26.0 ns (ss_hot) | extracted bank | met |
+| settling | at most 30 ns, to within 50 mV of the settled output on the new rail | 22.1 ns | 26.0 ns (ss_hot) | extracted bank | met |
 | bbm_dip | at most 300 mV | 113 mV | 149 mV (ss_hot) | extracted bank | met |
 | efficiency | at least 88% at tt | 95.5% | | extracted bank | met |
 | threshold_error_070 | within 15 mV, 3 sigma of 30 samples at tt | -10.18 mV | | extracted bank | met |
 | threshold_error_080 | within 15 mV, 3 sigma of 30 samples at tt | -9.21 mV | | extracted bank | met |
 | threshold_error_090 | within 15 mV, 3 sigma of 30 samples at tt | -9.17 mV | | extracted bank | met |
-| quiescent | at most 0.5 mW at tt | 0.418 mW | | extracted bank | met |
+| quiescent | at most 0.5 mW at tt, VDD alone | 0.418 mW | | extracted bank | met |
 | powerup_off_current | at most 1 mA | 0.0015 mA | 0.193 mA (ff_hot) | extracted bank | met |
 | powerup_nwell | at most 50 mV | 0.035 mV | 0.045 mV (ff_hot) | extracted bank | met |
 | model_agreement | within 2 points | | | | open: model not built |
 | model_efficiency_20us | at least 93% (stretch) | | | | open: model not built |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | | | | open: not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | | | | open: not built |
+
+The body selectors and the rail monitor also draw from the rails, which the quiescent row does not count.
 
 The project adds its own rows for the limits that the design review set, judged in the same run.
 That run judged settling_second_record at every corner (16.3 to 26.9 ns), and later commits judge
