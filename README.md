@@ -79,7 +79,7 @@ it at ss_hot alone to spare CPU.
 | comparator_delay_rise, _fall | at most 10 ns at ss_cold | | -0.99 ns, 4.02 ns | schematic comparator | met |
 | settling_second_record | at most 30 ns at ss_hot, from the threshold crossing | 21.1 ns | 26.9 ns (ss_hot) | extracted bank | met |
 | ramp_settling | at most 30 ns, from the threshold crossing | 25.6 ns | 30.5 ns (ss_hot, 0.5 mV/ns), met at the other corners | extracted bank | open |
-| comparator_hysteresis_070, _080, _090 | at least 1 mV | 2.75, 2.55, 2.25 mV | 1.85, 1.75 mV (ff_cold), 1.50 mV (ss_cold) | extracted bank | met |
+| comparator_hysteresis_070, _080, _090 | at least 3 mV | 2.75, 2.55, 2.25 mV | 1.85, 1.75 mV (ff_cold), 1.50 mV (ss_cold); met at ss_hot by _070 and _080, and at ff_hot by _070 | extracted bank | open |
 
 signoff prints "on the schematic" beside every row of this configuration, also where the run
 simulates the extracted bank (each run's cells.spice names "comparator_bank, extracted by Magic").
@@ -145,9 +145,10 @@ requires, and the level sequence, still come from the designed trip levels (thre
 | ramp | linear ramps through each threshold at 0.5 mV/ns both ways, and through 0.90 V at 1 mV/ns both ways, each from 30 mV on one side to 30 mV on the other |
 
 The hysteresis bench sweeps ENV up and back down in one DC sweep, in 0.05 mV steps within 15 mV
-of each threshold, on the bank alone, and prints the static hysteresis of each comparator. Its row
-asks for at least 1 mV, about three times the comparator's input noise (0.3 mV rms, the first
-stage's .noise output over its gain, from a private run of the schematic comparator).
+of each threshold, on the bank alone, and prints the static hysteresis of each comparator. Its rows
+ask for at least 3 mV, and the comparators give 1.5 to 3.4 mV, five to eleven times their input
+noise (0.3 mV rms, the first stage's .noise output over its gain, from a private run of the
+schematic comparator). More hysteresis would add its half to the wait from the threshold.
 
 ## Quick start
 
