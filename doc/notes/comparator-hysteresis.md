@@ -35,4 +35,4 @@ Two other loops were tried on the schematic comparator and left out. A preamplif
 
 ## Result
 
-The kept comparator needs the 60 uA tail, and minimum-length loads cost matching, so the threshold error grows from -8.5 to -11.9 mV (comparator_bank configuration, worst corner). The quiescent power at tt grows from 0.164 to 0.418 mW, most of it in band 3, where every comparator output is high and its gain stage copies the full load current. The pair margin at ss_hot falls from 21.7 to 8.0 mV. The static hysteresis misses the project rows' 3 mV at most corners. The cross ratio of 1.4 gave 3.4 to 6.1 mV at ff_cold and ss_hot (the other corners not run), but it slows the ramps that ramp_settling already misses.
+The kept comparator needs the 60 uA tail, and minimum-length loads cost matching, so the threshold error grows from -8.5 to -11.9 mV (comparator_bank configuration, worst corner). The quiescent power at tt grows from 0.164 to 0.418 mW, most of it in band 3, where every comparator output is high and its gain stage copies the full load current. The pair margin at ss_hot falls from 21.7 to 8.0 mV. Each comparator draws 73 to 96 uA at tt (a private operating-point run of one schematic comparator), against the plan's 40 uA. The static hysteresis misses the project rows' 3 mV at most corners. The cross ratio of 1.4 gave 3.4 to 6.1 mV at ff_cold and ss_hot (the other corners not run), but it slows the ramps that ramp_settling already misses.
