@@ -1,0 +1,27 @@
+# Power-on stop after comparator changes
+
+## Failure
+
+With the comparator bank of attempt 3 of the comparator hysteresis note, `signoff run signoff/ortdss.toml` gave no value in three benches:
+
+- drop and ramp at ff_cold: the power-on operating point (`optran 0 0 0 5n 3u 1u`, benches/supplies.inc) stopped with 'timestep too small', trouble with node rail1, and every node but the sources read NaN;
+- powerup at tt and ss_cold: the transient stopped with 'timestep too small', trouble with node rail1, at 0.95 us and at 216 us, each while VDD ramped.
+
+In the drop deck at ff_cold the stop comes while RST_N is half released (RST_S at 0.87 V of 1.32 V). Just before the power-up stop at 0.95 us, comparators 2 and 3 were regenerating as VDD neared its end value, after time steps of 20 to 30 ns.
+
+## What was run
+
+These private runs reuse the run folders of that signoff run, with another extracted bank put in place of the comparator_bank subcircuit:
+
+- The drop deck at ff_cold passes with the 60 uA bank now in place (40.9 mV) and with the schematic bank of attempt 3, and stops with its extracted bank.
+- Banks of neighbouring sizings pass or stop with no order in the sizing: a cross ratio of 1.43 passes that deck, 1.45 stops it, 1.45 with 2.4 uA in the shift devices passes it and stops the power-up deck at ss_cold, and 1.46 and 1.47 stop it. Attempt 4 of the hysteresis note (the 60 uA loop with 12 um loads) stops the power-on of the ramp and drop benches at ss_cold.
+- On the failing drop deck and on the first 2 us of the failing power-up deck, the options itl4=30, itl4=100, gmin=1e-11, rshunt=1e12 and pivtol=1e-20 each left the stop in place.
+- The 60 uA bank itself stops the drop bench the same way at the crossing ff_cold_wcs (doc/crossings.md).
+
+## Cause
+
+Not found. The stop moves among benches and corners with small changes of the bank, so it is a numerical failure of the whole-circuit power-on that the 60 uA bank happens to miss at the sign-off corners, not a fault of one sizing. The next step is to find the device whose evaluation first gives NaN on the failing drop deck.
+
+## Fix
+
+None yet. The comparator change that the hysteresis note asks for waits for it.
