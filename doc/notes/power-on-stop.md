@@ -20,8 +20,14 @@ These private runs reuse the run folders of that signoff run, with another extra
 
 ## Cause
 
-Not found. The stop moves among benches and corners with small changes of the bank, so it is a numerical failure of the whole-circuit power-on that the 60 uA bank happens to miss at the sign-off corners, not a fault of one sizing. The next step is to find the device whose evaluation first gives NaN on the failing drop deck.
+Not found. Smaller steps move the stop rather than remove it:
+
+- the drop deck at ff_cold with attempt 3's bank passes with power-on steps of 2 ns or 1 ns (`optran 0 0 0 2n 3u 1u`) and reads 40.9 mV, the figure of the 60 uA bank, and the power-on of the ramp and drop decks at ss_cold with attempt 4's bank passes with 1 ns steps;
+- but with 2 ns power-on steps in every whole-circuit deck, attempt 4's bank stops the power-on of the record and ramp benches at ff_cold, which it passed with 5 ns steps, and a bank with a cross ratio of 1.45 and 2.35 uA in its shift devices passes the record at ff_cold, which stopped with 5 ns steps, and stops the ramp at ff_cold;
+- the first 2 us of the power-up deck at tt with attempt 3's bank pass with a largest step of 20 ns (`tran 10n 2u 0 20n`) and stop with 100 ns.
+
+Just before the stops that were probed, a comparator latch flips as its supply comes up or as RST_N is released. Which device first gives NaN was not found. Whether a bank passes depends on where its flips fall against the solver's steps, which is why the stop moves among benches and corners with small changes of the bank or of the step.
 
 ## Fix
 
-None yet. The comparator change that the hysteresis note asks for waits for it.
+None yet. A step size alone does not fix it; the next step is to find the device evaluation that first gives NaN on the failing drop deck. The comparator change that the hysteresis note asks for waits for it.
