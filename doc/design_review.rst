@@ -308,8 +308,8 @@ Findings 11 to 14 above are closed by the same rebuild, as their rows now say.
        by 11 mV and returns 40 ns later, and its mirror on the way up, each with a correct, a
        further-level and a short output.
    * - 31
-     - Slow crossing at ss_hot: with 0.4 mV of hysteresis the comparators resolve linearly, and
-       settling from the threshold reads 30.5 ns.
+     - Slow crossing at ss_hot: with 0.4 mV of hysteresis, settling from the threshold reads
+       30.5 ns.
      - minor
-     - Minimum-length loads, 60 uA tails, cross ratio 1.35.
-     - Rows ``settling``, ``ramp_settling``, ``comparator_hysteresis_070`` to ``_090``.
+     - None kept; five stronger loops cost pair margin, threshold error or stopped runs.
+     - Rows ``settling``, ``ramp_settling``, ``comparator_hysteresis_070`` to ``_090``, listed missed.

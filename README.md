@@ -3,7 +3,7 @@
 ortdss is a four-level dynamic supply switching stage in IHP SG13G2 for the drain of a 1.75 GHz LTE
 handset power amplifier. It steers the PA drain (OUT) to one of four external rails (3.2, 2.4, 2.0
 and 1.7 V) as the scaled envelope (ENV) crosses 0.70, 0.80 and 0.90 V. Three continuous-time
-comparators with positive-feedback hysteresis compare ENV with an rppd ladder, a synthesized decoder turns their thermometer code into
+comparators (NMOS pairs with cross-coupled PMOS loads) compare ENV with an rppd ladder, a synthesized decoder turns their thermometer code into
 a one-hot select, and level shifters and tapered drivers operate four sg13_hv PMOS switch arrays.
 Each switch sits in its own n-well. Its body selector holds the well at the higher of its rail and
 OUT, with ties that the decoder state enables and a local sense of OUT against the rail permits. An
@@ -32,12 +32,11 @@ rails are outside this IP.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ortdss.toml` in the clean-clone CI run of commit
-0e95e20 (empty HOME), simulated by ngspice 45 at the corners tt, ss_hot, ss_cold, ff_hot and ff_cold.
+Every figure below comes from `signoff run signoff/ortdss.toml` on the tree of commit 8a31c77, which
+put the 20 uA comparator back, simulated by ngspice 45 at the corners tt, ss_hot, ss_cold, ff_hot and ff_cold.
 The comparator bank is the extracted layout in every whole-circuit bench (record, record_second,
 ramp, drop, quiescent, powerup, threshold) and in the hysteresis bench. The power stage (drivers, body selectors, switches) is the schematic with
 estimated wire loads, and the step, mixed and comparator_cm benches simulate schematic blocks alone. The model does not exist yet.
-The clean-clone CI run of commit 7b9ed82 printed the same figures.
 Every row not met is listed with its reason in `signoff/pending`, which CI prints.
 
 | Row | Specification | At tt | Worst corner | Netlist | Status |
@@ -45,13 +44,13 @@ Every row not met is listed with its reason in `signoff/pending`, which CI print
 | function_typical | 0 missed or extra steps on the 2 us record at tt | 0 (16 required, 3 optional) | | extracted bank | met |
 | function | 0 at every corner | 0 | 0 at every corner | extracted bank | met |
 | drop | at most 100 mV, worst rail | 53.8 mV | 68.5 mV (ss_hot) | extracted bank | met |
-| settling | at most 30 ns, to within 50 mV of the settled output on the new rail | 22.1 ns | 26.0 ns (ss_hot) | extracted bank | met |
+| settling | at most 30 ns, to within 50 mV of the settled output on the new rail | 26.5 ns | 30.5 ns (ss_hot), met at the other corners | extracted bank | missed |
 | bbm_dip | at most 300 mV | 113 mV | 149 mV (ss_hot) | extracted bank | met |
-| efficiency | at least 88% at tt | 95.5% | | extracted bank | met |
-| threshold_error_070 | within 15 mV, 3 sigma of 30 samples at tt | -10.18 mV | | extracted bank | met |
-| threshold_error_080 | within 15 mV, 3 sigma of 30 samples at tt | -9.21 mV | | extracted bank | met |
-| threshold_error_090 | within 15 mV, 3 sigma of 30 samples at tt | -9.17 mV | | extracted bank | met |
-| quiescent | at most 0.5 mW at tt, VDD alone | 0.418 mW | | extracted bank | met |
+| efficiency | at least 88% at tt | 95.6% | | extracted bank | met |
+| threshold_error_070 | within 15 mV, 3 sigma of 30 samples at tt | -6.96 mV | | extracted bank | met |
+| threshold_error_080 | within 15 mV, 3 sigma of 30 samples at tt | -7.47 mV | | extracted bank | met |
+| threshold_error_090 | within 15 mV, 3 sigma of 30 samples at tt | -5.66 mV | | extracted bank | met |
+| quiescent | at most 0.5 mW at tt, VDD alone | 0.164 mW | | extracted bank | met |
 | powerup_off_current | at most 1 mA | 0.0015 mA | 0.193 mA (ff_hot) | extracted bank | met |
 | powerup_nwell | at most 50 mV | 0.035 mV | 0.045 mV (ff_hot) | extracted bank | met |
 | model_agreement | within 2 points | | | | open: model not built |
@@ -61,9 +60,14 @@ Every row not met is listed with its reason in `signoff/pending`, which CI print
 
 The body selectors and the rail monitor also draw from the rails, which the quiescent row does not count.
 
+The settling row is missed at ss_hot, and so are settling_second_record, ramp_settling and the
+static hysteresis rows below. The comparators resolve slowly near the threshold because they have
+almost no hysteresis. Five comparators with more hysteresis were tried and taken out: one made the
+pair margin at ff, 85 C and 1.08 V much worse, one missed the threshold error, and three stopped
+whole-circuit runs (comparator hysteresis note, `doc/notes/comparator-hysteresis.md`).
+
 The project adds its own rows for the limits that the design review set, judged in the same run.
-That run judged settling_second_record at every corner (16.3 to 26.9 ns), and later commits judge
-it at ss_hot alone to spare CPU.
+The second record is judged at ss_hot alone, where its slow crossing settles slowest, to spare CPU.
 
 | Row | Limit | At tt | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -73,13 +77,13 @@ it at ss_hot alone to spare CPU.
 | step_dead_time | 0.2 to 0.8 ns | 0.41 to 1.04 ns | 0.15 to 1.81 ns (ff_cold to ss_hot), met at ff_hot | schematic | open |
 | step_offwell_forward_bias | at most 300 mV | 0.029 mV | 0.041 mV (ff_hot) | schematic | met |
 | mixed_reverse_current | at most 1 mA | -0.034 mA | -0.023 mA (ss_cold) | schematic | met |
-| record_forward_bias | at most 300 mV | 844 mV | 899 mV (ff_cold) | extracted bank | open |
+| record_forward_bias | at most 300 mV | 884 mV | 927 mV (ff_cold) | extracted bank | open |
 | powerup_forward_bias | at most 300 mV | 251 mV | 287 mV (ff_cold) | extracted bank | met |
-| comparator_pair_margin_070, _090 | at least 0 mV | 156 mV, 162 mV | 8.0 mV, 17.1 mV (ss_hot) | schematic comparator | met |
-| comparator_delay_rise, _fall | at most 10 ns at ss_cold | | -0.99 ns, 4.02 ns | schematic comparator | met |
-| settling_second_record | at most 30 ns at ss_hot, from the threshold crossing | 21.1 ns | 26.9 ns (ss_hot) | extracted bank | met |
-| ramp_settling | at most 30 ns, from the threshold crossing | 25.6 ns | 30.5 ns (ss_hot, 0.5 mV/ns), met at the other corners | extracted bank | open |
-| comparator_hysteresis_070, _080, _090 | at least 3 mV | 2.75, 2.55, 2.25 mV | 1.85, 1.75 mV (ff_cold), 1.50 mV (ss_cold); met at ss_hot by _070 and _080, and at ff_hot by _070 | extracted bank | open |
+| comparator_pair_margin_070, _090 | at least 0 mV | 179 mV, 181 mV | 21.7 mV, 26.4 mV (ss_hot) | schematic comparator | met |
+| comparator_delay_rise, _fall | at most 10 ns at ss_cold | | 0.68 ns, 5.59 ns | schematic comparator | met |
+| settling_second_record | at most 30 ns at ss_hot, from the threshold crossing | | 30.8 ns (ss_hot) | extracted bank | missed |
+| ramp_settling | at most 30 ns, from the threshold crossing | 29.9 ns | 34.5 ns (ss_hot, 0.5 mV/ns), 32.1 ns (ff_hot), 30.8 ns (ss_cold), met at ff_cold | extracted bank | missed |
+| comparator_hysteresis_070, _080, _090 | at least 3 mV | 0.15, 0.15, 0.14 mV | none at ff_hot and ff_cold, 0.4 mV at best (ss_hot, ss_cold) | extracted bank | missed |
 
 signoff prints "on the schematic" beside every row of this configuration, also where the run
 simulates the extracted bank (each run's cells.spice names "comparator_bank, extracted by Magic").
@@ -99,11 +103,12 @@ The drawn bank has its own configuration, `signoff/comparator_bank.toml`, judged
 |---|---|---|---|
 | DRC (kit deck, density and antenna rules not run) | 0 errors | 0 | |
 | LVS | match | match | |
-| threshold_error_070 | within 15 mV, 3 sigma of 30 samples | -11.86 mV | ff_hot (tt, ss_cold, ff_hot run) |
-| threshold_error_080 | within 15 mV, 3 sigma of 30 samples | -10.93 mV | ff_hot |
-| threshold_error_090 | within 15 mV, 3 sigma of 30 samples | -10.92 mV | ff_hot |
-| cell area | | 72568 um2 (519.5 by 141.3 um) | |
+| threshold_error_070 | within 15 mV, 3 sigma of 30 samples | -7.84 mV | ff_hot (tt, ss_cold, ff_hot run) |
+| threshold_error_080 | within 15 mV, 3 sigma of 30 samples | -8.46 mV | ff_hot |
+| threshold_error_090 | within 15 mV, 3 sigma of 30 samples | -6.49 mV | ff_hot |
+| cell area | | 71277 um2 (519.5 by 138.8 um) | |
 
+These figures come from `signoff run signoff/comparator_bank.toml` on the tree of commit 8a31c77.
 This configuration ends SIGNOFF PASS. The drawing and the comparators' slower loops once extracted
 are in the bank layout note (`doc/notes/bank-layout.md`), and the comparator's sizing, its
 hysteresis and its delays from the threshold crossing in the comparator hysteresis note
@@ -112,7 +117,7 @@ hysteresis and its delays from the threshold crossing in the comparator hysteres
 ![The 2 us record at tt: ENV with its thresholds, and OUT with the four n-wells](doc/record_tt.png)
 
 The record picture was made by `python3 scripts/plot_record.py RECORD doc/record_tt.png` from the
-record.dat of the record bench at tt in the clean-clone CI run of commit 0e95e20 (extracted bank). The dip
+record.dat of the record bench at tt in the `signoff run` of the tree of commit 8a31c77 (extracted bank). The dip
 of VMAX2 near 410 ns is the middle level cancelled on a fast down-jump that the row
 record_forward_bias misses.
 
@@ -146,9 +151,8 @@ requires, and the level sequence, still come from the designed trip levels (thre
 
 The hysteresis bench sweeps ENV up and back down in one DC sweep, in 0.05 mV steps within 15 mV
 of each threshold, on the bank alone, and prints the static hysteresis of each comparator. Its rows
-ask for at least 3 mV, and the comparators give 1.5 to 3.4 mV, five to eleven times their input
-noise (0.3 mV rms, the first stage's .noise output over its gain, from a private run of the
-schematic comparator). More hysteresis would add its half to the wait from the threshold.
+ask for at least 3 mV, and the comparators give 0 to 0.4 mV. More hysteresis would add its half
+to the wait from the threshold.
 
 ## Quick start
 

@@ -38,7 +38,7 @@ The wiring figure is the sum over every net, most of it on VSS (1.4 pF). The com
 
 ## Extracted bank in simulation
 
-The figures of this section and the next were run with the earlier 20 uA comparator and its 1 pF shift capacitors. The README gives the present ones, and the comparator hysteresis note the present comparator's delays on the extracted bank.
+The figures of this section and the next were run with the 20 uA comparator and its 1 pF shift capacitors, which are in place again, on the bank of that time; later changes of the rail monitor and the drawing followed. The README gives the figures of the present bank.
 
 The threshold bench of signoff/comparator_bank.toml simulates the extracted bank alone, with 30 fixed-seed mismatch samples at each corner (`signoff sim signoff/comparator_bank.toml threshold --corner CORNER`). The error is 3 sigma about the mean at the hysteresis midpoint, against 15 mV.
 

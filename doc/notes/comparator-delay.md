@@ -2,7 +2,7 @@
 
 ## Design
 
-The comparator must reach a full logic edge within 10 ns of the designed trip-level crossing (threshold plus or minus 5 mV) on a 0.5 mV/ns ramp at ss_cold. This budget is the comparator_delay rows of the comparator_cm bench. The whole-circuit settling is timed from the threshold itself, and the present sizing, its hysteresis and its delays from the threshold crossing are in the comparator hysteresis note. The sections below record the earlier sizings.
+The comparator must reach a full logic edge within 10 ns of the designed trip-level crossing (threshold plus or minus 5 mV) on a 0.5 mV/ns ramp at ss_cold. This budget is the comparator_delay rows of the comparator_cm bench. The present comparator is the 20 uA sizing of the falling-edge section below, and its delays at every corner are in the comparator headroom note. The whole-circuit settling is timed from the threshold itself; the comparator hysteresis note gives its hysteresis, and the sizings tried since and taken out.
 
 ## Failure: slow regeneration
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-The NMOS pair of each comparator has its drains on PMOS diode loads in parallel with a cross-coupled PMOS pair. Each load gate is not tied to its drain but to a node one shift-device VSG below it. The shift device is a wide PMOS (45 um by 0.13 um) in its own n-well, tied as a diode from the drain node to the gate node and carrying a 1.5 uA hold current. Its current density is far below that of the loads, so the loads keep little VSD while the pair drains sit close to VDD. Its own gate capacitance ties the gate node to the drain node on fast edges. The sizes come from the comparator hysteresis note. The 20 um by 0.35 um shift device and the 1 pF cap_cmim across it, named below, belong to the earlier 20 uA comparator.
+The NMOS pair of each comparator has its drains on PMOS diode loads in parallel with a cross-coupled PMOS pair. Each load gate is not tied to its drain but to a node one shift-device VSG below it. The shift device is a wide PMOS (20 um by 0.35 um) in its own n-well, tied as a diode from the drain node to the gate node and carrying a 1 uA hold current, with a 1 pF cap_cmim across it that ties the gate node to the drain node on fast edges. Its current density is far below that of the loads, so the loads keep little VSD while the pair drains sit close to VDD. The comparator hysteresis note gives the 60 uA sizing that was tried in its place and taken out.
 
 ## Failure: pair in triode at ss_cold
 
@@ -24,18 +24,18 @@ Halving the shift device to 20 um raises its VSG by about n UT ln 2 (28 mV at 85
 | 20 um, ng 4 (kept) | 21.7 mV | 26.4 mV | 0.7 ns | 5.6 ns |
 | 10 um, ng 2 | 50.4 mV | 55.2 mV | -1.9 ns | 4.2 ns |
 
-At 10 um the loads leave saturation at balance and the positive feedback weakens, so the rising trip moves inside the designed trip level (negative delay). The 20 um device keeps the hysteresis near its design value. On the threshold bench's 0.25 mV/ns ramp it reads 8.8 to 9.3 mV at tt, 10.0 to 10.8 mV at ss_hot and 8.4 to 8.9 mV at ss_cold, against 11 to 14 mV with the 40 um device.
+At 10 um the loads leave saturation at balance and the positive feedback weakens, so the rising trip moves inside the designed trip level (negative delay). On the threshold bench's 0.25 mV/ns ramp the 20 um device reads 8.8 to 9.3 mV between its rising and falling trips at tt, 10.0 to 10.8 mV at ss_hot and 8.4 to 8.9 mV at ss_cold, against 11 to 14 mV with the 40 um device. Most of that gap is the comparator's delay on the ramp: slow DC sweeps later read only 0 to 0.4 mV of static hysteresis (comparator hysteresis note).
 
 ## Result
 
 | Corner | Pair margin, 0.70 V comparator | Pair margin, 0.90 V comparator | Tail margin | Rising delay | Falling delay |
 |---|---|---|---|---|---|
-| tt | 156.2 mV | 162.0 mV | 173.9 mV | -0.63 ns | 5.83 ns |
-| ss_hot | 8.0 mV | 17.1 mV | 130.6 mV | 1.73 ns | 7.51 ns |
-| ss_cold | 158.4 mV | 160.8 mV | 143.8 mV | -0.99 ns | 4.02 ns |
-| ff_hot | 163.7 mV | 172.7 mV | 205.3 mV | -0.20 ns | 7.75 ns |
-| ff_cold | 310.1 mV | 312.7 mV | 218.2 mV | -3.24 ns | 4.04 ns |
+| tt | 179.0 mV | 181.0 mV | 237.8 mV | 0.41 ns | 7.46 ns |
+| ss_hot | 21.7 mV | 26.4 mV | 202.4 mV | 2.34 ns | 8.60 ns |
+| ss_cold | 181.2 mV | 181.5 mV | 196.7 mV | 0.68 ns | 5.59 ns |
+| ff_hot | 185.0 mV | 189.6 mV | 279.8 mV | 0.16 ns | 9.84 ns |
+| ff_cold | 341.2 mV | 341.7 mV | 273.2 mV | -1.92 ns | 6.13 ns |
 
-The margin is VDS minus the model's VDSAT over ENV from 0.55 to 1.05 V, from the comparator_cm bench of `signoff run signoff/ortdss.toml` on the schematic comparator of the 60 uA design. The delay is taken from the designed trip level. The trip now lies inside that level, so the edge often comes before ENV reaches it (negative delay). The row is judged at ss_cold alone.
+The margin is VDS minus the model's VDSAT over ENV from 0.55 to 1.05 V, from the comparator_cm bench of `signoff run signoff/ortdss.toml` on the schematic comparator, on the tree of commit 8a31c77. The delay is taken from the designed trip level, and with almost no hysteresis the trip lies inside that level, so the edge can come before ENV reaches it (negative delay). The row is judged at ss_cold alone.
 
-With the 20 um shift device of the 20 uA comparator, the schematic threshold errors at tt are -7.0, -6.9 and -8.4 mV (3 sigma of 30 samples, `signoff sim signoff/ortdss.toml threshold --corner tt`), and the quiescent bench at tt reads 0.161 mW at most. That comparator drew 26 uA with its output low and 38 uA with it high at tt (42 uA at ff_hot), because in the high state the tail mirror runs at a higher drain voltage and the gain stage copies the full load current.
+The threshold errors of the drawn bank are -7.84, -8.46 and -6.49 mV at worst (ff_hot, 3 sigma of 30 samples, `signoff run signoff/comparator_bank.toml` on the same tree), and the quiescent bench at tt reads 0.164 mW at most. One schematic comparator on the bias mirror draws 26.0 uA with its output low and 37.8 uA with it high at tt, and 41.1 uA high at ff_hot (private operating-point runs), because in the high state the tail mirror runs at a higher drain voltage and the gain stage copies the full load current.
