@@ -32,4 +32,4 @@ Just before the stops that were probed, a comparator latch flips as its supply c
 
 ## Fix
 
-None yet. A step size or a solver alone does not fix it. The comparator with the stronger loop waits for it, and the 20 uA comparator, which runs everywhere, is in place (comparator hysteresis note).
+None yet. A step size or a solver alone does not fix it. The comparator with the stronger loop waits for it, and the 20 uA comparator, which runs through every sign-off deck, is in place (comparator hysteresis note).
