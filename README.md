@@ -194,35 +194,31 @@ from zero supplies and takes no such check.
 
 ## CPU time
 
-CPU-seconds of each ngspice run (one thread) in two clean-clone CI runs on 8 cores, of commit 3ec77cc
-and of commit 7b9ed82, which adds the second record, the ramp and the hysteresis benches and the
-60 uA comparators. The CPU of each run was read from the process table once a second. The second
-run had a slower machine: a lone mixed bench at tt took 62 s there against 29 s under full load in
-the first, and the benches that the change leaves alone (step, mixed, powerup, drop) took 2.6 times
-their first-run CPU in all. The record took 2.5 times as long, so the new comparators cost it no
-CPU.
+CPU-seconds of each ngspice run (one thread) in the clean-clone CI run of commit 9bdb95e on 8 cores
+of this machine, read from the process table once a second. The run took 17.7 minutes of wall time.
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | Total (min) |
 |---|---|---|---|---|---|---|
-| record | 282 / 724 | 277 / 682 | 301 / 762 | 266 / 634 | 273 / 758 | 23.3 / 59.3 |
-| record_second | | - / 610 | | | | - / 10.2 |
-| ramp | - / 261 | - / 250 | - / 274 | - / 229 | - / 267 | - / 21.4 |
-| hysteresis | - / 32 | - / 32 | - / 76 | - / 33 | - / 32 | - / 3.4 |
-| powerup | 230 / 592 | 221 / 547 | 237 / 607 | 209 / 558 | 230 / 600 | 18.8 / 48.4 |
-| step | 136 / 342 | 132 / 317 | 148 / 373 | 116 / 325 | 136 / 372 | 11.2 / 28.8 |
-| mixed | 29 / 80 | 28 / 87 | 32 / 90 | 26 / 68 | 30 / 84 | 2.4 / 6.8 |
-| drop | 47 / 103 | 50 / 105 | 56 / 133 | 46 / 106 | 51 / 124 | 4.2 / 9.5 |
-| quiescent | 45 / 128 | | | | | 0.8 / 2.1 |
-| threshold, 30 samples | 129 / 447 | | | | | 2.1 / 7.5 |
-| comparator_cm | 2 / 6 | 2 / 4 | 2 / 6 | 2 / 5 | 2 / 5 | 0.2 / 0.4 |
-| planted power-path fault (mixed) | | | | | | 2.5 / 5.3 |
-| comparator_bank threshold, 30 samples | 127 / 408 | | 160 / 485 | 123 / 365 | | 6.8 / 21.0 |
-| all runs | | | | | | 72.2 / 224.1 |
+| record | 370 | 359 | 394 | 354 | 390 | 31.1 |
+| record_second | | 341 | | | | 5.7 |
+| ramp | 137 | 134 | 157 | 132 | 141 | 11.7 |
+| hysteresis | 14 | 14 | 26 | 13 | 15 | 1.4 |
+| powerup | 283 | 271 | 290 | 245 | 264 | 22.6 |
+| step | 156 | 143 | 174 | 136 | 156 | 12.8 |
+| mixed | 32 | 36 | 38 | 28 | 38 | 2.9 |
+| drop | 63 | 59 | 64 | 55 | 63 | 5.1 |
+| quiescent | 60 | | | | | 1.0 |
+| threshold, 30 samples | 173 | | | | | 2.9 |
+| comparator_cm | 2 | 2 | 3 | 2 | 2 | 0.2 |
+| planted power-path fault (mixed) | 32 | 34 | 40 | 31 | 34 | 2.9 |
+| comparator_bank threshold, 30 samples | 150 | | 194 | 158 | | 8.4 |
+| all runs | | | | | | 108.3 |
 
-The second run took 34.6 minutes of wall time on 8 cores, and its longest run was the record at
-ss_cold with 12.7 CPU-minutes. Its 224 CPU-minutes come to about 112 minutes of simulation on a
-2-core machine of the same speed, and to about 88 CPU-minutes at the speed of the first run (not
-run on either). The earlier figures and the causes of the cuts are in the CPU time note
+The 108 CPU-minutes come to about 54 minutes of simulation on a 2-core machine of the same speed (not
+run on one), and the longest run is the record at ss_cold with 6.6 CPU-minutes. Earlier clean-clone
+CI runs took 72.2 CPU-minutes (commit 3ec77cc, before the second record, the ramp and the hysteresis
+benches) and 224.1 CPU-minutes (commit 7b9ed82, on a machine that ran a lone mixed bench at tt in
+62 s, against 29 s in the first run). The causes of the earlier cuts are in the CPU time note
 (`doc/notes/cpu-time.md`).
 
 ## Files
